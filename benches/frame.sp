@@ -1,0 +1,87 @@
+* frame: whole channel, dark and full-scale lines in both windows, with a speed change
+
+.include "$ROOT/spice/haibdi.spice"
+.model haibdi_seq_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/haibdi_seq.vvp"]
+
+xdut vdd vddd vss det_a det_b vref_a vref_b vrst clk rst_n speed out valid haibdi
+
+* supplies and references through source impedances
+vvss vss 0 0
+vvdd vdd 0 {vdd}
+vvddd vddd 0 {vddd}
+rref_a vref_a_src vref_a 1k
+vref_a vref_a_src 0 0.5
+rref_b vref_b_src vref_b 1k
+vref_b vref_b_src 0 2.5
+rrst vrst_meas vrst 1k
+vrst_meas vrst_src vrst_meas 0
+vrst vrst_src 0 1.85
+
+* 10 MHz clock and logic inputs with real edges and source resistance
+vclk clk_src 0 pulse(0 {vddd} 50n 1n 1n 49n 100n)
+rclk clk_src clk 1k
+vrst_n rst_n_src 0 pwl(0 0 {t_release} 0 {t_release + 1n} {vddd})
+rrst_n rst_n_src rst_n 1k
+vspeed speed_src 0 pwl(0 0 {t0 + 25u} 0 {t0 + 25u + 1n} {vddd})
+rspeed speed_src speed 1k
+
+* detectors: the active one warms by dt (node dtk, in K); column loads and output load
+bdet_a det_a 0 i = v(det_a) / (100k * (1 - 0.0316 * v(dtk)))
+bdet_b vblind det_b i = (v(vblind) - v(det_b)) / 100k
+cdet_a det_a 0 2p
+cdet_b det_b 0 2p
+cout out 0 1p
+vdt dtk 0 pwl(0 0 {t0 + 20.65u} 0 {t0 + 20.67u} {dt_fs} {t0 + 31.05u} {dt_fs} {t0 + 31.07u} 0
++ {t0 + 98u} 0 {t0 + 98.02u} {dt_fs} {t0 + 168u} {dt_fs} {t0 + 168.02u} 0)
+
+* Dark-current null, as the column trim would do it: while the integrator is held in
+* reset, a servo moves vblind until no current flows in the reset switch, then holds.
+bblind vblind 0 v = 3.0 + v(trim)
+btrim 0 trim i = (time < {t_null}) ? 1.0 * i(vrst_meas) : 0
+ctrim trim 0 10p
+
+* 20 nA of ideal difference current
+.param dt_fs = 0.126078
+.param t_release = 20u t_null = 19u
+* first window opens three clock edges after the release
+.param t0 = {t_release + 250n}
+.csparam t0 = {t0}
+.csparam t_stop = {t0 + 176u}
+
+.control
+set num_threads=1
+save v(out) v(xdut.vint) v(xdut.hold) i(vvdd) i(vvddd) v(trim)
+tran 50n $&t_stop uic
+let t_15p9 = t0 + 15.9u
+let t_26p3 = t0 + 26.3u
+let t_51p2 = t0 + 51.2u
+let t_120 = t0 + 120u
+let t_175 = t0 + 175u
+let t_20p8 = t0 + 20.8u
+let t_26p8 = t0 + 26.8u
+let t_27 = t0 + 27u
+let t_30p8 = t0 + 30.8u
+let t_100p6 = t0 + 100.6u
+let t_139 = t0 + 139u
+let t_139p2 = t0 + 139.2u
+let t_164p6 = t0 + 164.6u
+let t_10p4 = t0 + 10.4u
+meas tran out_dark_0 find v(out) at = $&t_15p9
+meas tran out_dark_fast find v(out) at = $&t_26p3
+meas tran out_fs_fast find v(out) at = $&t_51p2
+meas tran out_dark_slow find v(out) at = $&t_120
+meas tran out_fs_slow find v(out) at = $&t_175
+let full_scale_fast_v = out_dark_fast - out_fs_fast
+let full_scale_slow_v = out_dark_slow - out_fs_slow
+meas tran vint_min_before_join_fast min v(xdut.vint) from = $&t_20p8 to = $&t_26p8
+meas tran vint_min_after_join_fast min v(xdut.vint) from = $&t_27 to = $&t_30p8
+meas tran vint_min_before_join_slow min v(xdut.vint) from = $&t_100p6 to = $&t_139
+meas tran vint_min_after_join_slow min v(xdut.vint) from = $&t_139p2 to = $&t_164p6
+meas tran trim_v find v(trim) at = $&t0
+let trim_mv = 1000 * trim_v
+let isup = -(i(vvdd) + i(vvddd))
+meas tran supply_a avg isup from = $&t_10p4 to = $&t_20p8
+let supply_ua = supply_a * 1e6
+print full_scale_fast_v full_scale_slow_v supply_ua trim_mv
+.endc
+.end
