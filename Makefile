@@ -1,13 +1,16 @@
-# haibdi build, benches and plots
+# haibdi build, tests, benches and plots
 
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
+PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 BUILD := build
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/%.spice)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIM := $(BUILD)/signoff
 
-.PHONY: all netlists clean
+.PHONY: all netlists setup test test-scripts test-logic signoff check frame overrange clean
 all: netlists $(BUILD)/haibdi_seq.vvp
 
 netlists: $(NETLISTS)
@@ -27,6 +30,38 @@ $(BUILD)/haibdi_seq.vvp: rtl/haibdi_seq.sv | $(BUILD)
 
 $(BUILD):
 	mkdir -p $@
+
+# Python packages the scripts and tests import
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest matplotlib
+
+test: test-scripts test-logic
+
+test-scripts:
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+test-logic: | $(BUILD)
+	iverilog -g2012 -s seq_tb -o $(BUILD)/seq_tb.vvp rtl/haibdi_seq.sv tests/seq_tb.sv
+	vvp -n $(BUILD)/seq_tb.vvp | tee $(BUILD)/seq_tb.log
+	@grep -q '^failures = 0$$' $(BUILD)/seq_tb.log
+
+# every configuration, whole; the pending list is printed whatever the verdict
+signoff: all
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# what CI runs
+check: setup all test signoff
+
+# the main job: the frame bench at typical and a plot of a few lines
+frame: setup all
+	signoff sim signoff/haibdi.toml frame --corner tt
+	$(PYTHON) scripts/plot_frame.py $(SIM)/haibdi.sim.frame/spec/frame/tt/frame_wave.txt \
+	  doc/frame_tt.png "frame testbench at tt: 10 us lines, then 64 us lines (make frame)"
+
+# dark lines after lines at twice full scale, hot and cold; recorded, not gated
+overrange: setup all
+	signoff sim signoff/haibdi.toml overrange --corner tt
 
 clean:
 	rm -rf $(BUILD)

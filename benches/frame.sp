@@ -83,5 +83,7 @@ let isup = -(i(vvdd) + i(vvddd))
 meas tran supply_a avg isup from = $&t_10p4 to = $&t_20p8
 let supply_ua = supply_a * 1e6
 print full_scale_fast_v full_scale_slow_v supply_ua trim_mv
+* waveforms for the frame plot (make frame)
+wrdata frame_wave.txt v(out) v(xdut.vint)
 .endc
 .end

@@ -22,6 +22,16 @@ xlvl_smp vdd vddd vss smp_l smp smpb lvl
 xlvl_mode vdd vddd vss mode_l mode modeb lvl
 xlvl_park vdd vddd vss park_l park parkb lvl
 
+* Non-MIM capacitance on the integration and hold nodes at typical, from the devices'
+* junction and overlap terms at 1.3 V (the plan allows 20 fF for both nodes together):
+*   vint  MNI (inj M1) 6.9 fF, MPI (inj M2) 4.9 fF, reset gate (intg MRN, MRP) 1.3 fF,
+*         mode gate (intg MMN, MMP) 1.3 fF, sample gate (sh MSN, MSP) 1.0 fF,
+*         wire 3 fF here and 2 fF in the front end: 20.4 fF
+*   hold  sample gate (sh MSN, MSP) 1.0 fF, dummies (sh MDN, MDP) 1.1 fF, pre-charge
+*         (sh MPC) 0.3 fF, follower gate (sf MF, mostly overlap to vss) 6.4 fF, wire 1 fF: 9.8 fF
+* Together 30 fF, over the allowance. The injection loops add about 5 fF more on vint at
+* 1.3 V through their finite bandwidth, rising below 0.8 V where MNI leaves saturation.
+
 * estimated wire loads, 0.1 fF/um
 cw_vint vint vss 3f
 cw_hold hold vss 1f
