@@ -3,34 +3,9 @@
 .include "$ROOT/spice/haibdi.spice"
 .model haibdi_seq_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/haibdi_seq.vvp"]
 
-xdut vdd vddd vss det_a det_b vref_a vref_b vrst clk rst_n speed out valid haibdi
+.include "$ROOT/benches/channel_bench.spice"
 
-* supplies and references through source impedances
-vvss vss 0 0
-vvdd vdd 0 {vdd}
-vvddd vddd 0 {vddd}
-rref_a vref_a_src vref_a 1k
-vref_a vref_a_src 0 0.5
-rref_b vref_b_src vref_b 1k
-vref_b vref_b_src 0 2.5
-rrst vrst_meas vrst 1k
-vrst_meas vrst_src vrst_meas 0
-vrst vrst_src 0 1.85
-
-* 10 MHz clock and logic inputs with real edges and source resistance
-vclk clk_src 0 pulse(0 {vddd} 50n 1n 1n 49n 100n)
-rclk clk_src clk 1k
-vrst_n rst_n_src 0 pwl(0 0 {t_release} 0 {t_release + 1n} {vddd})
-rrst_n rst_n_src rst_n 1k
 vspeed speed_src 0 pwl(0 0 {t0 + 66u} 0 {t0 + 66u + 1n} {vddd})
-rspeed speed_src speed 1k
-
-* detectors and loads
-bdet_a det_a 0 i = v(det_a) / (100k * (1 - 0.0316 * v(dtk)))
-bdet_b vblind det_b i = (v(vblind) - v(det_b)) / 100k
-cdet_a det_a 0 2p
-cdet_b det_b 0 2p
-cout out 0 1p
 
 * Active detector step of each line (K), changed in the reset phase before its window.
 * Lines 1 to 6 are 10 us lines, lines 7 to 12 are 64 us lines, each stepping through
@@ -48,16 +23,6 @@ vdt dtk 0 pwl(0 0 {t0 + 10.4u - 150n} {dt0} {t0 + 10.4u - 130n} {dt0} {t0 + 20.8
 .csparam dt3_value = {dt3}
 .csparam dt4_value = {dt4}
 .csparam dt5_value = {dt5}
-
-* dark-current null while the integrator is held in reset
-bblind vblind 0 v = 3.0 + v(trim)
-btrim 0 trim i = (time < {t_null}) ? 1.0 * i(vrst_meas) : 0
-ctrim trim 0 10p
-
-.param t_release = 20u t_null = 19u
-* first window opens three clock edges after the release
-.param t0 = {t_release + 250n}
-.csparam t0 = {t0}
 .csparam t_stop = {t0 + 511u}
 
 .control
