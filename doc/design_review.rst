@@ -32,7 +32,8 @@ design of commit d9a1885.
        leave no common working range.
      - serious
      - vrst 1.85 V, follower of short 5 V PMOS with its body on its source. The
-       follower's VSG is 0.99 V at ss, -20 C, 3.15 V (sf block deck, 28 fingers).
+       follower's VSG is 0.99 V at ss, -20 C, 3.15 V (28 fingers; a one-off block deck,
+       not kept in the project).
      - sf sweep at ss_cold and linearity at the crossings have no run in CI yet.
      - not yet covered
    * - 3

@@ -23,7 +23,8 @@ xlvl_mode vdd vddd vss mode_l mode modeb lvl
 xlvl_park vdd vddd vss park_l park parkb lvl
 
 * Non-MIM capacitance on the integration and hold nodes at typical, from the devices'
-* junction and overlap terms at 1.3 V (the plan allows 20 fF for both nodes together):
+* junction and overlap terms in a one-off operating point at 1.3 V, against a budget of
+* 20 fF for both nodes together:
 *   vint  MNI (inj M1) 6.9 fF, MPI (inj M2) 4.9 fF, reset gate (intg MRN, MRP) 1.3 fF,
 *         mode gate (intg MMN, MMP) 1.3 fF, sample gate (sh MSN, MSP) 1.0 fF,
 *         wire 3 fF here and 2 fF in the front end: 20.4 fF
