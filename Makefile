@@ -59,7 +59,7 @@ frame: setup all
 	$(PYTHON) scripts/plot_frame.py $(SIM)/haibdi.sim.frame/spec/frame/tt/frame_wave.txt \
 	  doc/frame_tt.png "frame testbench at tt: 10 us lines, then 64 us lines (make frame)"
 
-# dark lines after lines at twice full scale, hot and cold; recorded, not gated
+# dark lines after lines at twice full scale, hot and cold, at tt alone
 overrange: setup all
 	signoff sim signoff/haibdi.toml overrange --corner tt
 

@@ -25,8 +25,9 @@ design of commit d9a1885.
      - The hold is pre-charged at 60 % of the window and joins vint two cycles later
        until the window ends, so vint's lowest point is the end of the window.
      - frame prints vint's lowest point before and after the join in each window:
-       0.897 and 0.828 V (10 us), 1.201 and 0.830 V (64 us) at tt, signoff run.
-     - covered at tt; ff_hot is the next step
+       0.897 and 0.828 V (10 us), 1.201 and 0.830 V (64 us) at tt; 0.745 and 0.677 V
+       (10 us), 1.077 and 0.642 V (64 us) at ff_hot (signoff run).
+     - covered
    * - 2
      - With vrst fixed, the follower at ss_cold and the full scale at ff_hot cap low
        leave no common working range.
@@ -42,7 +43,7 @@ design of commit d9a1885.
      - serious
      - MNI 16/1 and MPI 12/1 in moderate inversion. The channel netlist lists the
        non-MIM capacitance device by device: 20.4 fF on vint and 9.8 fF on the hold,
-       30 fF in all against 20 fF.
+       30 fF in all against 20 fF (a one-off operating point at tt).
      - linearity prints fs_mismatch_pct: 0.74 % at tt, 3.26 % at ff_hot (signoff run).
      - open at ff_hot, listed in signoff/pending
    * - 4

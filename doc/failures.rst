@@ -14,18 +14,21 @@ signoff/pending until it is met.
 
 inl_fast (limit 0.5 % FS)
    Attempt 1, the first cut: 0.26 % at tt, 1.37 % at ff_hot (signoff run). At cap
-   low the full scale is 1.14 V, vint falls to 0.62 V, MNI leaves saturation and the
-   loop's load on vint grows, so the last 4 nA step comes out 9 % short. Not yet
-   worked on at the corner.
+   low the full scale is 1.14 V and vint falls to 0.68 V (frame at ff_hot, signoff
+   run), where MNI leaves saturation and the loop's load on vint grows, so the last
+   4 nA step comes out 9 % short. Not yet worked on at the corner.
 
 full_scale_mismatch (limit 2 %)
-   Attempt 1, CF of 7 and CS of 60 units of 18 fF: 2.2 % at tt. The loops' load on
-   vint (43 fF at 1.3 V) was not counted when the units were chosen. Attempt 2, MPI
-   at L = 1 um and MNI at W = 16 um, CF of 5 and CS of 55 units of 19.1 fF: 0.74 %
-   at tt, 3.26 % at ff_hot (signoff run). About 45 fF of the 10 us total is not MIM,
-   so at cap low (MIM 17 % down) the two totals no longer scale together. A non-MIM
-   part of the same share on the slow capacitor, or less non-MIM capacitance on
-   vint, is the next step.
+   Attempt 1, CF of 5 and CS of 60 units of 18 fF, MPI at L = 0.5 um: full scales of
+   0.952 and 0.975 V, 2.4 % at tt (frame at tt). Attempt 2, CF of 4 and CS of 55
+   units of 19.1 fF: 2.16 % at tt (linearity at tt). The loops' load on vint, 43 fF at
+   1.3 V (one-off ac run), was not counted when the units were chosen. Attempt 3, MPI
+   at L = 1 um and MNI at W = 16 um, CF of 5 and CS of 55 units of 19.1 fF: 0.74 % at
+   tt, 3.26 % at ff_hot (signoff run). About 45 fF of the 10 us total is not MIM, so
+   at cap low (MIM 17 % down) the two totals no longer scale together. A non-MIM part
+   of the same share on the slow capacitor, or less non-MIM capacitance on vint, is
+   the next step. Attempts 1 and 2 aimed at tt only; attempt 3 is the first figure at
+   ff_hot.
 
 overrange_hot_recovery and overrange_cold_recovery (limit 0.1 % FS)
    Attempt 1, the first cut with two-diode clamps on both OTA outputs: 4.7 % after a

@@ -36,13 +36,13 @@ def difference_current(delta_t):
 
 # log reading
 
-def log_path(argv):
+def log_path(argv, name="run.log"):
     if len(argv) > 1:
         return argv[1]
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise MeasureError("no log given and SIGNOFF_DIR is not set")
-    return os.path.join(folder, "run.log")
+    return os.path.join(folder, name)
 
 
 def read_log(path):

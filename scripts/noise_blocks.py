@@ -2,7 +2,6 @@
 """Input-referred noise of each leaf cell, from the noise deck's device contributions."""
 
 import math
-import os
 import sys
 
 import haibdi_measure as hm
@@ -13,25 +12,16 @@ PREFIXES = ("onoise.", "onoise_")
 
 def read_detail(path):
     found = hm.parse_log(hm.read_log(path))
-    values = {}
-    for name, raws in found.items():
-        if len(raws) != 1:
-            raise hm.MeasureError(f"{name} is printed {len(raws)} times")
-        values[name] = hm.to_number(name, raws[0])
-    return values
+    return dict(zip(found, hm.pick(found, list(found))))
 
 
 def device_totals(values):
     """Each device's total output noise; parts such as .1overf or _thermal are dropped."""
-    names = [name[len("onoise") + 1:] for name in values
-             if name.startswith(PREFIXES) and name not in ("onoise_spectrum", "onoise_total")]
-    totals = {}
-    for name in names:
-        is_part = any(name != other and name.startswith(other) and name[len(other)] in "._"
-                      for other in names)
-        if not is_part:
-            raw = values.get("onoise." + name, values.get("onoise_" + name))
-            totals[name] = raw
+    noise = {name[len("onoise") + 1:]: value for name, value in values.items()
+             if name.startswith(PREFIXES) and name != "onoise_spectrum"}
+    totals = {name: value for name, value in noise.items()
+              if not any(name != other and name.startswith(other) and name[len(other)] in "._"
+                         for other in noise)}
     if not totals:
         raise hm.MeasureError("no device noise contributions found")
     return totals
@@ -66,15 +56,8 @@ def blocks(values):
 
 
 def main(argv):
-    if len(argv) > 1:
-        path = argv[1]
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = os.path.join(os.environ["SIGNOFF_DIR"], DETAIL)
-    else:
-        print("noise_blocks: no file given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
     try:
-        figures = blocks(read_detail(path))
+        figures = blocks(read_detail(hm.log_path(argv, DETAIL)))
     except hm.MeasureError as error:
         print(f"noise_blocks: {error}", file=sys.stderr)
         return 1

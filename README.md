@@ -26,7 +26,7 @@ a PMOS follower: 20 nA of difference current moves the output by 1 V.
 The active detector sinks its current through MNI and the blind detector sources its
 current through MPI, so the two 5 uA currents cancel at vint and only the difference is
 integrated. A warmer active detector pulls vint down, so `out` falls by 1 V at full
-scale from about 2.70 V dark.
+scale from 2.70 V dark (frame testbench at tt, in the run below).
 
 | Port | Use |
 |---|---|
