@@ -10,8 +10,8 @@ NETLISTS := $(CELLS:%=$(BUILD)/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := $(BUILD)/signoff
 
-.PHONY: all netlists setup test test-scripts test-logic signoff check frame overrange clean
-all: netlists $(BUILD)/haibdi_seq.vvp
+.PHONY: all layouts netlists crossings setup test test-scripts test-logic signoff check frame overrange clean
+all: netlists layouts $(BUILD)/haibdi_seq.vvp
 
 netlists: $(NETLISTS)
 
@@ -30,6 +30,18 @@ $(BUILD)/haibdi_seq.vvp: rtl/haibdi_seq.sv | $(BUILD)
 
 $(BUILD):
 	mkdir -p $@
+
+# drawn cells: one Magic script each, writing build/layout/CELL.gds
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+LAYOUTS := $(patsubst layout/%.tcl,$(BUILD)/layout/%.gds,$(wildcard layout/*.tcl))
+
+layouts: $(LAYOUTS)
+
+$(BUILD)/layout/%.gds: layout/%.tcl
+	@mkdir -p $(BUILD)/layout
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null > $*.log 2>&1 \
+	  || { tail -20 $*.log; exit 1; }
+	@test -s $@ || { echo "layout script $< wrote no $@"; tail -20 $(BUILD)/layout/$*.log; exit 1; }
 
 # Python packages the scripts and tests import
 setup:
@@ -62,6 +74,13 @@ frame: setup all
 # dark lines after lines at twice full scale, hot and cold, at tt alone
 overrange: setup all
 	signoff sim signoff/haibdi.toml overrange --corner tt
+
+# each block's shortest bench and the channel's linearity at the crossings of the
+# specification's ranges; a record for doc/crossings.rst, not part of CI
+CROSSINGS := ss_cold_high_supply,ff_hot_low_supply,tt_passives_low,tt_passives_high,ss_cold_passives_low,ff_hot_passives_high
+crossings: setup all
+	signoff sim crossings/crossings.toml gain_n gain_p cap ratio stability injection startup \
+	  noise follower sample linearity --corner $(CROSSINGS) --out $(BUILD)/signoff/crossings -j 8
 
 clean:
 	rm -rf $(BUILD)

@@ -15,7 +15,7 @@ rref_b vref_b_src vref_b 1k
 vref_b vref_b_src 0 2.5
 rrst vrst_meas vrst 1k
 vrst_meas vrst_src vrst_meas 0
-vrst vrst_src 0 1.85
+vrst vrst_src 0 2.05
 
 * 10 MHz clock and logic inputs with real edges and source resistance
 vclk clk_src 0 pulse(0 {vddd} 50n 1n 1n 49n 100n)

@@ -30,7 +30,7 @@ vref_a vref_a_src 0 0.5
 rref_b vref_b_src vref_b 1k noisy=0
 vref_b vref_b_src 0 2.5
 rrst vrst_src vrst 1k noisy=0
-vrst vrst_src 0 1.85
+vrst vrst_src 0 2.05
 vblind vblind 0 3.0
 bdet_a det_a 0 i = v(det_a) / 100k
 bdet_b vblind det_b i = (v(vblind) - v(det_b)) / 100k

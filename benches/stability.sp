@@ -24,14 +24,14 @@ cdet_a det_a 0 2p
 cdet_b det_b 0 2p
 vint vint 0 {vint_level}
 
-.param ac_n=1 ac_p=0 vint_level=1.85
+.param ac_n=1 ac_p=0 vint_level=2.05
 
 .control
 set num_threads=1
-let pm_n = vector(2)
-let pm_p = vector(2)
+let pm_n = vector(3)
+let pm_p = vector(3)
 let k = 0
-foreach level 1.85 0.6
+foreach level 2.05 0.85 0.6
   alterparam vint_level = $level
   alterparam ac_n = 1
   alterparam ac_p = 0

@@ -16,7 +16,7 @@ cdet_a det_a 0 2p
 cdet_b det_b 0 2p
 * integration node held at the reset level through the reset switch's resistance
 rint vint vrst 5k
-vrst vrst 0 1.85
+vrst vrst 0 2.05
 
 .param ramp_us=1
 .csparam t_stop={ramp_us * 1u + 100u}

@@ -8,11 +8,11 @@ C {iopin.sym} 0 -200 0 0 {name=p1 lab=vint}
 C {iopin.sym} 0 -160 0 0 {name=p2 lab=cs}
 C {iopin.sym} 0 -120 0 0 {name=p3 lab=hold}
 C {iopin.sym} 0 -80 0 0 {name=p4 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 250 -100 0 0 {name=CF model=cap_mim_m3_1 W=2.94 L=2.94 MF=5 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 250 -100 0 0 {name=CF model=cap_mim_m3_1 W=2.94 L=2.94 MF=6 spiceprefix=X}
 C {lab_pin.sym} 250 -130 0 1 {name=l1 lab=vint}
 C {lab_pin.sym} 250 -70 0 1 {name=l2 lab=vss}
 T {CF, 5 units: with CH and about 45 fF of loop and junction load, 198 fF} 210 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 550 -100 0 0 {name=CS model=cap_mim_m3_1 W=2.94 L=2.94 MF=55 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 550 -100 0 0 {name=CS model=cap_mim_m3_1 W=2.94 L=2.94 MF=54 spiceprefix=X}
 C {lab_pin.sym} 550 -130 0 1 {name=l3 lab=cs}
 C {lab_pin.sym} 550 -70 0 1 {name=l4 lab=vss}
 T {CS, 55 units: the 64 us window, 6.4 times the fast total} 510 -40 0 0 0.2 0.2 {}

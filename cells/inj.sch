@@ -9,10 +9,31 @@ C {iopin.sym} -200 -560 0 0 {name=p2 lab=det_a}
 C {iopin.sym} -200 -520 0 0 {name=p3 lab=det_b}
 C {ipin.sym} -200 -480 0 0 {name=p4 lab=gn}
 C {ipin.sym} -200 -440 0 0 {name=p5 lab=gp}
-C {iopin.sym} -200 -400 0 0 {name=p6 lab=vint}
-T {injection transistors} -220 -700 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 -500 0 0 {name=M1
-W=16
+C {ipin.sym} -200 -400 0 0 {name=p6 lab=vcn}
+C {ipin.sym} -200 -360 0 0 {name=p7 lab=vcp}
+C {iopin.sym} -200 -320 0 0 {name=p8 lab=vint}
+T {cascoded injection transistors} -220 -700 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 -500 0 0 {name=MNI
+W=64
+L=1
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 120 -530 0 1 {name=l1 lab=xn}
+C {lab_pin.sym} 80 -500 0 0 {name=l2 lab=gn}
+C {lab_pin.sym} 120 -470 0 1 {name=l3 lab=det_a}
+C {lab_pin.sym} 120 -500 0 1 {name=l4 lab=vss}
+T {MNI: 8 fingers of 8/1, weak inversion at 5 uA, saturated at 0.1 V} 180 -455 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 -500 0 0 {name=MNC
+W=4
 L=1
 nf=2
 mult=1
@@ -25,13 +46,32 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 120 -530 0 1 {name=l1 sig_type=std_logic lab=vint}
-C {lab_pin.sym} 80 -500 0 0 {name=l2 sig_type=std_logic lab=gn}
-C {lab_pin.sym} 120 -470 0 1 {name=l3 sig_type=std_logic lab=det_a}
-C {lab_pin.sym} 120 -500 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {MNI: moderate inversion at 5 uA; wide to stay out of triode down to 0.8 V} 180 -455 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 620 -500 0 0 {name=M2
-W=12
+C {lab_pin.sym} 640 -530 0 1 {name=l5 lab=vint}
+C {lab_pin.sym} 600 -500 0 0 {name=l6 lab=vcn}
+C {lab_pin.sym} 640 -470 0 1 {name=l7 lab=xn}
+C {lab_pin.sym} 640 -500 0 1 {name=l8 lab=vss}
+T {MNC: small on vint; holds MNI's drain still, so the loop does not load vint} 700 -455 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1140 -500 0 0 {name=MPI
+W=64
+L=1
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1160 -530 0 1 {name=l9 lab=det_b}
+C {lab_pin.sym} 1120 -500 0 0 {name=l10 lab=gp}
+C {lab_pin.sym} 1160 -470 0 1 {name=l11 lab=xp}
+C {lab_pin.sym} 1160 -500 0 1 {name=l12 lab=det_b}
+T {MPI: 8 fingers of 8/1, weak inversion at 5 uA; body on its source} 1220 -455 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1660 -500 0 0 {name=MPC
+W=8
 L=1
 nf=2
 mult=1
@@ -44,8 +84,8 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 640 -530 0 1 {name=l5 sig_type=std_logic lab=det_b}
-C {lab_pin.sym} 600 -500 0 0 {name=l6 sig_type=std_logic lab=gp}
-C {lab_pin.sym} 640 -470 0 1 {name=l7 sig_type=std_logic lab=vint}
-C {lab_pin.sym} 640 -500 0 1 {name=l8 sig_type=std_logic lab=det_b}
-T {MPI: L of 1 um halves its loop load on vint against 0.5 um; body on source} 700 -455 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1680 -530 0 1 {name=l13 lab=xp}
+C {lab_pin.sym} 1640 -500 0 0 {name=l14 lab=vcp}
+C {lab_pin.sym} 1680 -470 0 1 {name=l15 lab=vint}
+C {lab_pin.sym} 1680 -500 0 1 {name=l16 lab=det_b}
+T {MPC: shares MPI's well; small on vint} 1740 -455 0 0 0.2 0.2 {}

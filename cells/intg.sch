@@ -16,29 +16,11 @@ C {ipin.sym} 0 -120 0 0 {name=p9 lab=modeb}
 C {ipin.sym} 0 -80 0 0 {name=p10 lab=park}
 C {ipin.sym} 0 -40 0 0 {name=p11 lab=parkb}
 T {reset} 300 -480 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 -380 0 0 {name=MRN
-W=1.5
-L=0.5
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 320 -410 0 1 {name=l1 lab=vint}
-C {lab_pin.sym} 280 -380 0 0 {name=l2 lab=rst}
-C {lab_pin.sym} 320 -350 0 1 {name=l3 lab=vrst}
-C {lab_pin.sym} 320 -380 0 1 {name=l4 lab=vss}
-T {1.5/0.5 in two fingers, shared drain on vint} 420 -390 0 0 0.2 0.2 {}
+T {rst is not used: at vrst = 2.0 V an NMOS adds capacitance and little conductance} 420 -390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -200 0 0 {name=MRP
-W=1.5
+W=1
 L=0.5
-nf=2
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -53,13 +35,13 @@ C {lab_pin.sym} 320 -230 0 1 {name=l5 lab=vrst}
 C {lab_pin.sym} 280 -200 0 0 {name=l6 lab=rstb}
 C {lab_pin.sym} 320 -170 0 1 {name=l7 lab=vint}
 C {lab_pin.sym} 320 -200 0 1 {name=l8 lab=vdd}
-T {1.5/0.5 in two fingers, carries the last mV at 1.85 V} 420 -210 0 0 0.2 0.2 {}
-T {with the mode switch in series, 1.28 pF settles to 1 mV in 90 ns} 300 -90 0 0 0.2 0.2 {}
+T {PMOS alone, 1/0.5: VSG is at least vrst, 2.0 V, so it conducts over the whole swing} 420 -210 0 0 0.2 0.2 {}
+T {with the mode switch in series it settles 1.28 pF well inside the 64 us line's reset} 300 -90 0 0 0.2 0.2 {}
 T {mode} 850 -480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 850 -380 0 0 {name=MMN
-W=1.5
+W=0.84
 L=0.5
-nf=2
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -74,11 +56,11 @@ C {lab_pin.sym} 870 -410 0 1 {name=l9 lab=vint}
 C {lab_pin.sym} 830 -380 0 0 {name=l10 lab=mode}
 C {lab_pin.sym} 870 -350 0 1 {name=l11 lab=cs}
 C {lab_pin.sym} 870 -380 0 1 {name=l12 lab=vss}
-T {1.5/0.5 in two fingers, shared drain on vint} 970 -390 0 0 0.2 0.2 {}
+T {0.84/0.5, one finger: small on vint, where it is off in the 10 us window} 970 -390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 850 -200 0 0 {name=MMP
-W=1.5
+W=0.84
 L=0.5
-nf=2
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -93,8 +75,8 @@ C {lab_pin.sym} 870 -230 0 1 {name=l13 lab=cs}
 C {lab_pin.sym} 830 -200 0 0 {name=l14 lab=modeb}
 C {lab_pin.sym} 870 -170 0 1 {name=l15 lab=vint}
 C {lab_pin.sym} 870 -200 0 1 {name=l16 lab=vdd}
-T {1.5/0.5 in two fingers, as MMN} 970 -210 0 0 0.2 0.2 {}
-T {sized with the reset switch, tau with CS at most 6.5 ns} 850 -90 0 0 0.2 0.2 {}
+T {0.84/0.5, as MMN} 970 -210 0 0 0.2 0.2 {}
+T {carries CS's share of the 20 nA while integrating, 1 mV across it at most} 850 -90 0 0 0.2 0.2 {}
 T {park} 1400 -480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 -380 0 0 {name=MPK
 W=1

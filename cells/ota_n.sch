@@ -13,7 +13,7 @@ C {ipin.sym} -200 -400 0 0 {name=p6 lab=vbp}
 C {ipin.sym} -200 -360 0 0 {name=p7 lab=vbpc}
 C {ipin.sym} -200 -320 0 0 {name=p8 lab=vbn}
 C {ipin.sym} -200 -280 0 0 {name=p9 lab=vbnc}
-T {folded cascode, PMOS input, output clamped to the detector node} -220 -700 0 0 0.4 0.4 {}
+T {folded cascode, PMOS input} -220 -700 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 -500 0 0 {name=M1
 W=32
 L=8
@@ -148,9 +148,9 @@ C {lab_pin.sym} 1160 -210 0 1 {name=l27 sig_type=std_logic lab=f2}
 C {lab_pin.sym} 1160 -240 0 1 {name=l28 sig_type=std_logic lab=vss}
 T {NMOS cascode} 1220 -195 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1660 -240 0 0 {name=M8
-W=8
+W=16
 L=8
-nf=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -165,11 +165,11 @@ C {lab_pin.sym} 1680 -270 0 1 {name=l29 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1640 -240 0 0 {name=l30 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 1680 -210 0 1 {name=l31 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 1680 -240 0 1 {name=l32 sig_type=std_logic lab=vdd}
-T {mirror load, 2 PMOS units} 1740 -195 0 0 0.2 0.2 {}
+T {mirror load, 4 PMOS units: 0.3 V of margin at ss_cold} 1740 -195 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 20 0 0 {name=M9
-W=8
+W=16
 L=8
-nf=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -186,9 +186,9 @@ C {lab_pin.sym} 120 50 0 1 {name=l35 sig_type=std_logic lab=p2}
 C {lab_pin.sym} 120 20 0 1 {name=l36 sig_type=std_logic lab=vdd}
 T {mirror load} 180 65 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 620 20 0 0 {name=M10
-W=8
-L=2
-nf=1
+W=24
+L=6
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -203,11 +203,11 @@ C {lab_pin.sym} 640 -10 0 1 {name=l37 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 600 20 0 0 {name=l38 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 640 50 0 1 {name=l39 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 640 20 0 1 {name=l40 sig_type=std_logic lab=vdd}
-T {PMOS cascode} 700 65 0 0 0.2 0.2 {}
+T {PMOS cascode, 6/24: at L 2 impact ionization cut the gain to 60 dB at ss, -20 C, 3.45 V} 700 65 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1140 20 0 0 {name=M11
-W=8
-L=2
-nf=1
+W=24
+L=6
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -227,41 +227,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1660 20 0 0 {name=C1 model=cap_mim_m3_1 W=30 L
 C {lab_pin.sym} 1660 -10 0 1 {name=l45 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1660 50 0 1 {name=l46 sig_type=std_logic lab=vss}
 T {10.9 pF on the gate of MNI sets the loop crossing near 1.3 MHz} 1740 65 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 280 0 0 {name=M12
-W=1
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 120 250 0 1 {name=l47 sig_type=std_logic lab=out}
-C {lab_pin.sym} 80 280 0 0 {name=l48 sig_type=std_logic lab=out}
-C {lab_pin.sym} 120 310 0 1 {name=l49 sig_type=std_logic lab=cl}
-C {lab_pin.sym} 120 280 0 1 {name=l50 sig_type=std_logic lab=vss}
-T {clamp: two diodes to inm, about 2 V above the detector node} 180 325 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 280 0 0 {name=M13
-W=1
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 640 250 0 1 {name=l51 sig_type=std_logic lab=cl}
-C {lab_pin.sym} 600 280 0 0 {name=l52 sig_type=std_logic lab=cl}
-C {lab_pin.sym} 640 310 0 1 {name=l53 sig_type=std_logic lab=inm}
-C {lab_pin.sym} 640 280 0 1 {name=l54 sig_type=std_logic lab=vss}
-T {clamp, off by 0.5 V in normal use} 700 325 0 0 0.2 0.2 {}

@@ -13,7 +13,7 @@ C {ipin.sym} -200 -400 0 0 {name=p6 lab=vbp}
 C {ipin.sym} -200 -360 0 0 {name=p7 lab=vbpc}
 C {ipin.sym} -200 -320 0 0 {name=p8 lab=vbn}
 C {ipin.sym} -200 -280 0 0 {name=p9 lab=vbnc}
-T {folded cascode, NMOS input, output clamped to the detector node} -220 -700 0 0 0.4 0.4 {}
+T {folded cascode, NMOS input} -220 -700 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 -500 0 0 {name=M1
 W=32
 L=16
@@ -110,9 +110,9 @@ C {lab_pin.sym} 120 -210 0 1 {name=l19 sig_type=std_logic lab=f2}
 C {lab_pin.sym} 120 -240 0 1 {name=l20 sig_type=std_logic lab=vdd}
 T {folding source} 180 -195 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 620 -240 0 0 {name=M6
-W=8
-L=2
-nf=1
+W=12
+L=3
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -127,11 +127,11 @@ C {lab_pin.sym} 640 -270 0 1 {name=l21 sig_type=std_logic lab=f1}
 C {lab_pin.sym} 600 -240 0 0 {name=l22 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 640 -210 0 1 {name=l23 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 640 -240 0 1 {name=l24 sig_type=std_logic lab=vdd}
-T {PMOS cascode, 5 uA} 700 -195 0 0 0.2 0.2 {}
+T {PMOS cascode, 3/12, 5 uA: longer than 2 for gain at -20 C, shorter than 4 for phase margin at ff_hot} 700 -195 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1140 -240 0 0 {name=M7
-W=8
-L=2
-nf=1
+W=12
+L=3
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -227,41 +227,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1660 20 0 0 {name=C1 model=cap_mim_m3_1 W=30 L
 C {lab_pin.sym} 1660 -10 0 1 {name=l45 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1660 50 0 1 {name=l46 sig_type=std_logic lab=vss}
 T {18 pF on the gate of MPI: the blind node pole is lower, so the crossing is too} 1740 65 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 280 0 0 {name=M12
-W=1
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 120 250 0 1 {name=l47 sig_type=std_logic lab=inm}
-C {lab_pin.sym} 80 280 0 0 {name=l48 sig_type=std_logic lab=cl}
-C {lab_pin.sym} 120 310 0 1 {name=l49 sig_type=std_logic lab=cl}
-C {lab_pin.sym} 120 280 0 1 {name=l50 sig_type=std_logic lab=inm}
-T {clamp: two diodes from inm, about 2 V below the detector node} 180 325 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 620 280 0 0 {name=M13
-W=1
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 640 250 0 1 {name=l51 sig_type=std_logic lab=cl}
-C {lab_pin.sym} 600 280 0 0 {name=l52 sig_type=std_logic lab=out}
-C {lab_pin.sym} 640 310 0 1 {name=l53 sig_type=std_logic lab=out}
-C {lab_pin.sym} 640 280 0 1 {name=l54 sig_type=std_logic lab=cl}
-T {clamp} 700 325 0 0 0.2 0.2 {}

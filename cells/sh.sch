@@ -15,7 +15,7 @@ C {ipin.sym} 0 -120 0 0 {name=p8 lab=pre}
 C {ipin.sym} 0 -80 0 0 {name=p9 lab=preb}
 T {sample} 300 -480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 -380 0 0 {name=MSN
-W=0.84
+W=0.42
 L=0.5
 nf=1
 mult=1
@@ -32,9 +32,9 @@ C {lab_pin.sym} 320 -410 0 1 {name=l1 lab=vint}
 C {lab_pin.sym} 280 -380 0 0 {name=l2 lab=smp}
 C {lab_pin.sym} 320 -350 0 1 {name=l3 lab=hold}
 C {lab_pin.sym} 320 -380 0 1 {name=l4 lab=vss}
-T {0.84/0.5, smallest width whose half is legal} 420 -390 0 0 0.2 0.2 {}
+T {0.42/0.5, minimum: its channel charge sets the step on the hold} 420 -390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -200 0 0 {name=MSP
-W=0.84
+W=0.42
 L=0.5
 nf=1
 mult=1
@@ -51,7 +51,7 @@ C {lab_pin.sym} 320 -230 0 1 {name=l5 lab=hold}
 C {lab_pin.sym} 280 -200 0 0 {name=l6 lab=smpb}
 C {lab_pin.sym} 320 -170 0 1 {name=l7 lab=vint}
 C {lab_pin.sym} 320 -200 0 1 {name=l8 lab=vdd}
-T {0.84/0.5, as MSN} 420 -210 0 0 0.2 0.2 {}
+T {0.42/0.5, as MSN} 420 -210 0 0 0.2 0.2 {}
 T {dummies} 850 -480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 850 -380 0 0 {name=MDN
 W=0.42
@@ -71,7 +71,7 @@ C {lab_pin.sym} 870 -410 0 1 {name=l9 lab=hold}
 C {lab_pin.sym} 830 -380 0 0 {name=l10 lab=smpb}
 C {lab_pin.sym} 870 -350 0 1 {name=l11 lab=hold}
 C {lab_pin.sym} 870 -380 0 1 {name=l12 lab=vss}
-T {half of MSN, takes back its channel charge} 970 -390 0 0 0.2 0.2 {}
+T {as large as MSN: most of its channel charge leaves on the hold side} 970 -390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 850 -200 0 0 {name=MDP
 W=0.42
 L=0.5
@@ -90,7 +90,7 @@ C {lab_pin.sym} 870 -230 0 1 {name=l13 lab=hold}
 C {lab_pin.sym} 830 -200 0 0 {name=l14 lab=smp}
 C {lab_pin.sym} 870 -170 0 1 {name=l15 lab=hold}
 C {lab_pin.sym} 870 -200 0 1 {name=l16 lab=vdd}
-T {half of MSP} 970 -210 0 0 0.2 0.2 {}
+T {as large as MSP} 970 -210 0 0 0.2 0.2 {}
 T {pre-charge} 1400 -480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 -380 0 0 {name=MPC
 W=0.42

@@ -22,21 +22,23 @@ xlvl_smp vdd vddd vss smp_l smp smpb lvl
 xlvl_mode vdd vddd vss mode_l mode modeb lvl
 xlvl_park vdd vddd vss park_l park parkb lvl
 
-* Non-MIM capacitance on the integration and hold nodes at typical, from the devices'
-* junction and overlap terms in a one-off operating point at 1.3 V, against a budget of
-* 20 fF for both nodes together:
-*   vint  MNI (inj M1) 6.9 fF, MPI (inj M2) 4.9 fF, reset gate (intg MRN, MRP) 1.3 fF,
-*         mode gate (intg MMN, MMP) 1.3 fF, sample gate (sh MSN, MSP) 1.0 fF,
-*         wire 3 fF here and 2 fF in the front end: 20.4 fF
-*   hold  sample gate (sh MSN, MSP) 1.0 fF, dummies (sh MDN, MDP) 1.1 fF, pre-charge
-*         (sh MPC) 0.3 fF, follower gate (sf MF, mostly overlap to vss) 6.4 fF, wire 1 fF: 9.8 fF
-* Together 30 fF, over the allowance. The injection loops add about 5 fF more on vint at
-* 1.3 V through their finite bandwidth, rising below 0.8 V where MNI leaves saturation.
+* Non-MIM capacitance on the integration and hold nodes at typical, cell by cell, from
+* an ac run at 100 kHz with each cell alone in the integrating state (a one-off deck, not
+* kept) and, for the drawn cells, from their extraction; the budget is 17 fF for both:
+*   vint  inj (MNC, MPC and their wiring, cap bench extracted) 10.2 fF at 2.0 V, 18.8 fF
+*         at 0.8 V where MNC leaves saturation; clamp (sense gates, clamp sources)
+*         1.5 to 2.1 fF; intg (reset PMOS, mode gate) 1.6 fF; sh (sample gate) 0.55 fF;
+*         cint top-plate wiring 3.4 fF; wire between cells 1.5 fF: about 19 to 21 fF
+*   hold  sf (MF, mostly overlap to vss) 4.6 fF; sh (sample gate, dummies, pre-charge)
+*         2.5 to 3.0 fF; cint top-plate wiring 2.7 fF; wire 0.5 fF: about 10.5 fF
+* Together about 30 fF, over the budget. The loops' load on vint is 1 to 3 fF between
+* 1.0 and 2.0 V with the cascodes and rises steeply below 0.9 V.
 
-* estimated wire loads, 0.1 fF/um
-cw_vint vint vss 3f
-cw_hold hold vss 1f
-cw_cs cs vss 3f
+* estimated wire loads between cells, 0.1 fF/um; the wiring inside the drawn cells
+* (inj, cint, ota_n, ota_p) comes from their extraction
+cw_vint vint vss 1.5f
+cw_hold hold vss 0.5f
+cw_cs cs vss 1f
 cw_out out vss 10f
 cw_vrst vrst vss 20f
 cw_rst rst vss 5f

@@ -1,0 +1,34 @@
+* gain: ota_p open-loop gain at 100 Hz, inputs at 2.50 V, output driving MPI
+
+* The OTA closes its own loop through MPI and the blind detector, as in the channel,
+* so every node sits at its working level. The gain is the output over the input
+* difference for a small signal on the reference.
+
+.include "$ROOT/build/bias.spice"
+.include "$ROOT/build/inj.spice"
+
+xbias vdd vss vbp vbpc vbn vbnc bias
+xdut vdd vss vref_b det_b gp vbp vbpc vbn vbnc ota_p
+xinj vss det_a det_b gn gp vint inj
+vvss vss 0 0
+vvdd vdd 0 {vdd}
+vref_b vref_b 0 dc 2.5 ac 1
+vblind vblind 0 3.0
+bdet_b vblind det_b i = (v(vblind) - v(det_b)) / 100k
+cdet_b det_b 0 2p
+vint vint 0 1.4
+* active side parked: MNI held off
+vgn gn 0 0
+vdet_a det_a 0 0.5
+
+.control
+set num_threads=1
+op
+let out_v = v(gp)
+print out_v
+ac dec 10 100 1k
+let gain = v(gp) / (v(vref_b) - v(det_b))
+meas ac dc_gain_db find vdb(gain) at = 100
+print dc_gain_db
+.endc
+.end
