@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := $(BUILD)/signoff
 
-.PHONY: all layouts netlists crossings setup test test-scripts test-logic signoff check frame overrange clean
+.PHONY: all layouts netlists crossings layout-png setup test test-scripts test-logic signoff check frame overrange clean
 all: netlists layouts $(BUILD)/haibdi_seq.vvp
 
 netlists: $(NETLISTS)
@@ -39,6 +39,7 @@ layouts: $(LAYOUTS)
 
 $(BUILD)/layout/%.gds: layout/%.tcl
 	@mkdir -p $(BUILD)/layout
+	@rm -f $@
 	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null > $*.log 2>&1 \
 	  || { tail -20 $*.log; exit 1; }
 	@test -s $@ || { echo "layout script $< wrote no $@"; tail -20 $(BUILD)/layout/$*.log; exit 1; }
@@ -74,6 +75,12 @@ frame: setup all
 # dark lines after lines at twice full scale, hot and cold, at tt alone
 overrange: setup all
 	signoff sim signoff/haibdi.toml overrange --corner tt
+
+# picture of the drawn core for the README, with KLayout's Python module
+PYTHON_EXE ?= python3
+layout-png: layouts
+	$(PYTHON_EXE) scripts/plot_layout.py doc/layout.png $(BUILD)/layout/ota_n.gds \
+	  $(BUILD)/layout/ota_p.gds $(BUILD)/layout/inj.gds $(BUILD)/layout/cint.gds
 
 # each block's shortest bench and the channel's linearity at the crossings of the
 # specification's ranges; a record for doc/crossings.rst, not part of CI

@@ -6,10 +6,12 @@
 
 .include "$ROOT/build/bias.spice"
 .include "$ROOT/build/inj.spice"
+.include "$ROOT/build/clamp.spice"
 
 xbias vdd vss vbp vbpc vbn vbnc bias
 xdut vdd vss vref_a det_a gn vbp vbpc vbn vbnc ota_n
-xinj vss det_a det_b gn gp vint inj
+xinj vss det_a det_b gn gp vcn vcp vint inj
+xclamp vdd vss det_a gp vint vcn vcp vbp vbn clamp
 vvss vss 0 0
 vvdd vdd 0 {vdd}
 vref_a vref_a 0 dc 0.5 ac 1

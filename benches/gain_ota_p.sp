@@ -6,10 +6,12 @@
 
 .include "$ROOT/build/bias.spice"
 .include "$ROOT/build/inj.spice"
+.include "$ROOT/build/clamp.spice"
 
 xbias vdd vss vbp vbpc vbn vbnc bias
 xdut vdd vss vref_b det_b gp vbp vbpc vbn vbnc ota_p
-xinj vss det_a det_b gn gp vint inj
+xinj vss det_a det_b gn gp vcn vcp vint inj
+xclamp vdd vss det_a gp vint vcn vcp vbp vbn clamp
 vvss vss 0 0
 vvdd vdd 0 {vdd}
 vref_b vref_b 0 dc 2.5 ac 1

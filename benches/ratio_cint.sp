@@ -3,8 +3,8 @@
 * One copy sees vint, cs and hold driven together, the other vint and hold with cs at
 * AC ground. The plates sit at half the supply, near the reset level of vint. The unit
 * counts are those of cells/cint.sch and must change with it.
-.csparam n_cf = 6
-.csparam n_cs = 54
+.csparam n_cf = 5
+.csparam n_cs = 48
 .csparam n_ch = 3
 
 xslow all all all vss cint

@@ -8,21 +8,21 @@ C {iopin.sym} 0 -200 0 0 {name=p1 lab=vint}
 C {iopin.sym} 0 -160 0 0 {name=p2 lab=cs}
 C {iopin.sym} 0 -120 0 0 {name=p3 lab=hold}
 C {iopin.sym} 0 -80 0 0 {name=p4 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 250 -100 0 0 {name=CF model=cap_mim_m3_1 W=2.94 L=2.94 MF=6 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 250 -100 0 0 {name=CF model=cap_mim_m3_1 W=2.94 L=2.94 MF=5 spiceprefix=X}
 C {lab_pin.sym} 250 -130 0 1 {name=l1 lab=vint}
 C {lab_pin.sym} 250 -70 0 1 {name=l2 lab=vss}
-T {CF, 5 units: with CH and about 45 fF of loop and junction load, 198 fF} 210 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 550 -100 0 0 {name=CS model=cap_mim_m3_1 W=2.94 L=2.94 MF=54 spiceprefix=X}
+T {CF, 5 units: with CH and about 40 fF of non-MIM and wiring load, 0.2 pF at typical} 210 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 550 -100 0 0 {name=CS model=cap_mim_m3_1 W=2.94 L=2.94 MF=48 spiceprefix=X}
 C {lab_pin.sym} 550 -130 0 1 {name=l3 lab=cs}
 C {lab_pin.sym} 550 -70 0 1 {name=l4 lab=vss}
-T {CS, 55 units: the 64 us window, 6.4 times the fast total} 510 -40 0 0 0.2 0.2 {}
+T {CS, 48 units: the 64 us window, 6.4 times the fast total} 510 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 850 -100 0 0 {name=CH model=cap_mim_m3_1 W=2.94 L=2.94 MF=3 spiceprefix=X}
 C {lab_pin.sym} 850 -130 0 1 {name=l5 lab=hold}
 C {lab_pin.sym} 850 -70 0 1 {name=l6 lab=vss}
-T {CH, 3 units} 810 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1150 -100 0 0 {name=CD model=cap_mim_m3_1 W=2.94 L=2.94 MF=37 spiceprefix=X}
+T {CH, 3 units, in a column of their own between dummies} 810 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1150 -100 0 0 {name=CD model=cap_mim_m3_1 W=2.94 L=2.94 MF=54 spiceprefix=X}
 C {lab_pin.sym} 1150 -130 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 1150 -70 0 1 {name=l8 lab=vss}
-T {dummies: ring around the 7 x 9 array and its one spare site} 1110 -40 0 0 0.2 0.2 {}
+T {dummies: ring around the 9 x 6 array and its spare site, and beside CH} 1110 -40 0 0 0.2 0.2 {}
 T {unit 2.94 x 2.94 um, 19.1 fF at tt} 250 -250 0 0 0.25 0.25 {}
 T {top plate c0 on the signal, bottom plate c1 on vss} 250 -220 0 0 0.25 0.25 {}

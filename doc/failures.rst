@@ -2,9 +2,13 @@ Design failures
 ===============
 
 Each entry is a failure seen in simulation, its cause and its fix. Figures are
-schematic figures at tt unless stated; "signoff run" means ``signoff run
-signoff/haibdi.toml`` on the design of commit d9a1885. Runs called one-off were
-decks made while diagnosing and not kept in the project.
+schematic figures at tt unless stated. "Signoff run" means ``signoff run
+signoff/haibdi.toml`` and "channel run" means ``signoff sim signoff/haibdi.toml BENCH
+--corner tt,ss_cold,ff_hot``, both on the design of the commit named. Extracted means the
+drawn core (ota_n, ota_p, inj, cint) was simulated from its extraction. Runs called
+one-off were decks made while diagnosing and not kept in the project; runs called
+scratch were made on a prototype netlist of the cascoded front end before it was built
+as cells.
 
 Rows still missed
 -----------------
@@ -13,33 +17,58 @@ Each open row lists its attempts with the figure each gave. A row stays in
 signoff/pending until it is met.
 
 inl_fast (limit 0.5 % FS)
-   Attempt 1, the first cut: 0.26 % at tt, 1.37 % at ff_hot (signoff run). At cap
-   low the full scale is 1.14 V and vint falls to 0.68 V (frame at ff_hot, signoff
-   run), where MNI leaves saturation and the loop's load on vint grows, so the last
-   4 nA step comes out 9 % short. Not yet worked on at the corner.
+   Attempt 1, the first cut: 0.26 % at tt, 1.37 % at ff_hot (signoff run, d9a1885).
+   vint fell to 0.68 V at cap low, where MNI leaves saturation.
+   Attempt 2, cascoded injection on a scratch netlist, vrst 2.0 V, clamps at the first
+   sizing: 0.29 % at tt, 3.79 % at ff_hot. The bottom clamp's threshold sat near 0.85 V,
+   inside the range at cap low.
+   Attempt 3, the clamps moved out of the range, the follower at 10 uA and vrst 2.05 V
+   (channel run on the cells of a3ac122, schematic): 0.36 % at tt, 0.56 % at ss_cold,
+   0.63 % at ff_hot. The first 4 nA step comes out 2 to 3.5 % short in every corner and
+   the last one 5 % short at ff_hot.
+   Attempt 4, the same design on the extracted core (channel run, a3ac122): 0.31 % at
+   tt, 0.50 % at ss_cold, 0.95 % at ff_hot. The window from the range's bottom (0.85 V at
+   cap low) to its top (2.05 V) is only just inside the region where both cascode
+   stacks are saturated, and the extracted wiring adds capacitance where they are not.
 
 full_scale_mismatch (limit 2 %)
-   Attempt 1, CF of 5 and CS of 60 units of 18 fF, MPI at L = 0.5 um: full scales of
-   0.952 and 0.975 V, 2.4 % at tt (frame at tt). Attempt 2, CF of 4 and CS of 55
-   units of 19.1 fF: 2.16 % at tt (linearity at tt). The loops' load on vint, 43 fF at
-   1.3 V (one-off ac run), was not counted when the units were chosen. Attempt 3, MPI
-   at L = 1 um and MNI at W = 16 um, CF of 5 and CS of 55 units of 19.1 fF: 0.74 % at
-   tt, 3.26 % at ff_hot (signoff run). About 45 fF of the 10 us total is not MIM, so
-   at cap low (MIM 17 % down) the two totals no longer scale together. A non-MIM part
-   of the same share on the slow capacitor, or less non-MIM capacitance on vint, is
-   the next step. Attempts 1 and 2 aimed at tt only; attempt 3 is the first figure at
-   ff_hot.
+   Attempt 1, CF of 5 and CS of 60 units of 18 fF, MPI at L = 0.5 um: 2.4 % at tt (frame
+   at tt). Attempt 2, CF of 4 and CS of 55 units of 19.1 fF: 2.16 % at tt (linearity at
+   tt). Attempt 3, MPI at L = 1 um and MNI at W = 16 um, CF 5 and CS 55: 0.74 % at tt,
+   3.26 % at ff_hot (signoff run, d9a1885). About 45 fF of non-MIM and loop capacitance
+   did not follow the MIM corner.
+   Attempt 4, cascoded injection and CF 6, CS 54, CH 3 (channel run, a3ac122,
+   schematic): -1.34 % at tt, -0.03 % at ss_cold, +4.05 % at ff_hot.
+   Attempt 5, the same on the extracted core (channel run, a3ac122): -0.30 % at tt,
+   -1.50 % at ss_cold, +2.43 % at ff_hot. The non-MIM capacitance is still about 30 fF
+   (listed cell by cell in spice/haibdi.spice), so the ratio moves 3.9 % between the cap
+   corners; one CS unit moves it by 1.6 %, too coarse to centre the spread.
 
 overrange_hot_recovery and overrange_cold_recovery (limit 0.1 % FS)
    Attempt 1, the first cut with two-diode clamps on both OTA outputs: 4.7 % after a
    line at +40 nA and 65 % after a line at -40 nA (``make overrange`` at tt). In the
-   cold line vint rises to det_b, MPI goes into its triode region and ota_p pulls
-   its gate 0.25 V low to keep the current. When reset lifts the integrator back to
-   1.85 V, MPI, still overdriven, empties the 2 pF on det_b into the reset switch;
-   det_b ends 0.13 V low and only the blind detector's 5 uA can refill it, which the
-   next window sees as a 1 V step. The hot line does the same on det_a with a
-   smaller swing. The diode clamps sit about 2 V from the detector node and never
-   conduct here.
+   cold line vint rose to det_b, MPI went into its triode region and ota_p pulled its
+   gate 0.25 V low; the hot line did the same on det_a with a smaller swing.
+   Attempt 2, active clamps on vint on the scratch netlist (sense device on the cascode
+   bias, pull-down, clamp device): 0.16 % (hot) and 0.5 % (cold) at tt.
+   Attempt 3, the clamps' thresholds lowered to keep them out of the range, with the
+   follower at 6 uA: 1.7 % and 0.26 % at tt, 3.4 % and 1.1 % at ss_cold. The follower,
+   still slewing when the pre-charge released the hold, lifted it by up to 10 mV.
+   Attempt 4, the follower at 10 uA (channel run, a3ac122, extracted): 0.18 % and 0.17 %
+   at tt, 2.0 % and 0.48 % at ss_cold, 0.05 % and 0.07 % at ff_hot. At ss_cold MNI's
+   drain sits only 0.08 V above det_a, so the clamped line pushes it into the triode
+   region, gn rises 5 mV, and the 0.4 us reset is too short for the loop to take it back.
+
+inj vint_capacitance (block row, limit 8 fF)
+   Attempt 1, the first cut's MNI 16/1 and MPI 12/1: 14.3 fF at 0.8 V (cap bench at tt,
+   schematic). Attempt 2, the cascodes MNC 4/1 and MPC 8/1: 16.1 fF at 0.8 V and 7.8 fF
+   at 2.0 V (schematic), 18.8 and 10.2 fF extracted (a3ac122). At 0.8 V MNC is in its
+   triode region and vint sees MNI's drain through it. Attempt 3, cascodes of 2/0.5 to
+   8/0.5 with the bias follower resized: 12 to 26 fF at 0.8 V over the corners
+   (schematic, one-off runs). A single MNI of 6/1 with the PMOS cascode alone gave 6.9 fF
+   at tt but 13.6 fF at ff_hot, and put 13 to 48 fF of loop load on vint, so it was
+   not taken. The cascodes keep the channel's rows closer to their limits than a cell
+   that meets this row, so the row stays open.
 
 Fixed
 -----
@@ -95,3 +124,44 @@ Start-up figure for a slow ramp
    With a 1 ms ramp (startup at tt) the detector nodes settle before the supply
    reaches 90 %, which gave a negative time. Settling before that point now counts
    as zero.
+
+OTA gain at slow and cold on a high supply
+   The gain benches gave 60.1 dB for ota_n at ss, -20 C, 3.45 V (84.8 dB at tt). The
+   output's conductance there was 100 nS against 1.8 nS at tt: the PMOS output cascode,
+   at L = 2 um with 1.4 V across it, lost 31 nA of its 3 uA to impact ionization (one-off
+   operating point). Both OTAs' PMOS cascodes are longer now, 6 um in ota_n and 3 um in
+   ota_p: 82 dB and 80.7 dB at that crossing. ota_p at 6 um lost phase margin at ff_hot
+   (59.7 deg), so it stays at 3 um (62 deg there, stability bench on the first cut's
+   front end).
+
+Loop load on vint, second step
+   The front end's admittance at vint (one-off ac run at 10 kHz, loops closed) was 23 to
+   34 fF between 1.0 and 2.0 V and 35 to 60 fF at 0.7 to 0.8 V, half of it the loops'
+   load. Cascodes on both injection transistors, whose gates follow the detector nodes,
+   brought it to 8 to 13 fF between 1.0 and 2.0 V on the scratch netlist.
+
+Cascode bias of the blind side
+   An NMOS follower on det_b set MPC's gate, and the body effect of that follower put MPI's
+   drain anywhere from 0.13 to 0.34 V below det_b over the corners (scratch runs), leaving
+   no room for the top clamp at ff_hot. A PMOS follower on gp, at MPI's own current
+   density, copies det_b, and a PMOS diode below it sets vcp, so the drain now sits 0.13 to
+   0.28 V below det_b (cap bench, extracted, a3ac122).
+
+Follower slewing into the released hold
+   At 6 uA the follower was still rising when the two-cycle pre-charge released the
+   hold, and its gate charge lifted the hold by up to 10 mV at ss_cold after a
+   full-scale line (scratch overrange run). 10 uA, with MF at 20 fingers to keep its VSG,
+   settles in time; the follower keeps 2.11 V of headroom at ss_cold and 2.06 V with low
+   resistors (follower bench).
+
+Sample-switch charge injection
+   With a 0.84/0.5 transmission gate and half-size dummies, opening the sample switch
+   moved the hold 14.7 mV at 0.8 V and 2.3 mV at 2.0 V in the 10 us window, 21.8 and
+   2.7 mV in the 64 us window (sample bench at tt). Most of the channel charge leaves on
+   the hold side, so full-size dummies cancel better. A minimum 0.42/0.5 gate with
+   full-size dummies leaves 0.013 % and 0.030 % of INL and 0.23 % between the windows.
+
+Gate of the top sense device on vint
+   A 2/0.5 sense device on the top clamp conducts partly at the dark level, and its gate
+   capacitance compressed the first 4 nA step by 3 % (scratch linearity). It is a
+   minimum 0.42/0.5 device now.

@@ -1,10 +1,14 @@
-# cint: MIM integration capacitor array, CF, CS and CH around one centre inside a ring of dummies
+# cint: MIM integration capacitors, CF and CS around one centre inside a ring of dummies, CH beside it
 
 # unit size and counts, as in cells/cint.sch
 set unit 2.94
-set n_cf 6
-set n_cs 54
+set n_cf 5
+set n_cs 48
 set n_ch 3
+
+# CH sits in a column of its own east of the array, between dummies, so that no plate or
+# track of vint or cs lies next to the hold. The main array holds CF and CS alone.
+set n_ch_main 0
 
 # spacing in um
 # The gap is MIM edge to MIM edge, and the channel the same across the fast tracks.
@@ -109,7 +113,7 @@ save cint_unit
 
 # grid: an even number of columns split by the channel, rows near square, and a zone
 # of fast units centred on the middle rows
-set n_fast [expr {$n_cf + $n_ch}]
+set n_fast [expr {$n_cf + $n_ch_main}]
 set n_all [expr {$n_fast + $n_cs}]
 set best {}
 for {set cols 4} {$cols <= $n_all} {incr cols 2} {
@@ -166,6 +170,9 @@ proc centroid {sites} {
 }
 
 proc miss {sites} {
+    if {$sites eq {}} {
+        return 0
+    }
     lassign [centroid $sites] x y
     return [expr {$x * $x + $y * $y}]
 }
@@ -223,7 +230,7 @@ foreach cf [combinations $zone $n_cf] {
             lappend rest $site
         }
     }
-    foreach ch [combinations $rest $n_ch] {
+    foreach ch [combinations $rest $n_ch_main] {
         set crossed 0
         for {set i $zone_first} {$i <= $zone_last} {incr i} {
             if {[list $i $left] in $ch && [list $i $right] in $cf} {
@@ -363,6 +370,9 @@ for {set i 0} {$i < $rows} {incr i} {
 }
 puts "cint: $rows x $cols units inside the ring"
 foreach {name sites} [list CF $cf_sites CS $cs_sites CH $ch_sites] {
+    if {$sites eq {}} {
+        continue
+    }
     lassign [centroid $sites] x y
     puts [format "cint: %s %d units, centroid %+.3f %+.3f um" $name [llength $sites] $x $y]
 }
@@ -436,7 +446,9 @@ set high $ymin
 foreach site $ch_sites {
     set high [expr {max($high, [row_y [lindex $site 0]] + 0.8)}]
 }
-rect metal4 [expr {$track(hold) - 0.15}] $ymin [expr {$track(hold) + 0.15}] $high
+if {$ch_sites ne {}} {
+    rect metal4 [expr {$track(hold) - 0.15}] $ymin [expr {$track(hold) + 0.15}] $high
+}
 foreach site [concat $cf_sites $ch_sites] {
     lassign $site i j
     set net $kind($i,$j)
@@ -476,10 +488,43 @@ for {set i -1} {$i <= $rows} {incr i} {
     }
 }
 
+# hold column: CH units in the middle rows of a column east of the ring, dummies above
+# and below them and in one more column further east, bottom plates on the same sheet
+set hold_j [expr {$cols + 1}]
+set rows_ch {}
+set first_ch [expr {($rows - $n_ch) / 2}]
+for {set k 0} {$k < $n_ch} {incr k} {
+    lappend rows_ch [expr {$first_ch + $k}]
+}
+set hold_xmax [expr {[column_x $cols] + 2 * $pitch + $half + $margin}]
+rect metal3 [expr {$xmax - $margin}] $ymin $hold_xmax $ymax
+foreach dj {1 2} {
+    set xc [expr {[column_x $cols] + $dj * $pitch}]
+    for {set i -1} {$i <= $rows} {incr i} {
+        set yc [row_y $i]
+        box values [um [expr {$xc - $unit_x}]] [um [expr {$yc - $unit_y}]] [um [expr {$xc - $unit_x}]] [um [expr {$yc - $unit_y}]]
+        getcell cint_unit child 0 0 parent [um [expr {$xc - $unit_x}]] [um [expr {$yc - $unit_y}]]
+        if {$dj == 1 && $i in $rows_ch} {
+            continue
+        }
+        set reach [expr {$half + 0.5}]
+        square via3 [expr {$xc + $reach}] $yc 0.32
+        stub $xc $yc 1 0 $plate [expr {$reach + 0.26}] 0.8
+    }
+}
+set xc [expr {[column_x $cols] + $pitch}]
+foreach i [lrange $rows_ch 0 end-1] {
+    rect metal4 [expr {$xc - $jumper / 2}] [expr {[row_y $i] + $plate}] [expr {$xc + $jumper / 2}] [expr {[row_y [expr {$i + 1}]] - $plate}]
+}
+set hold_y [row_y [lindex $rows_ch [expr {$n_ch / 2}]]]
+square via4 $xc $hold_y 1.18
+rect metal5 [expr {$xc - 0.8}] [expr {$hold_y - 0.8}] $hold_xmax [expr {$hold_y + 0.8}]
+set xmax $hold_xmax
+
 # ports in the schematic's order
 pin vint metal4 $track(vint) [expr {$ymax - 0.15}] 1
 pin cs metal4 $cs_exit [expr {$ymin + 0.15}] 2
-pin hold metal4 $track(hold) [expr {$ymin + 0.15}] 3
+pin hold metal5 [expr {$xmax - 0.3}] $hold_y 3
 pin vss metal3 [expr {$xmin + 0.3}] [expr {$ymin + 0.3}] 4
 
 puts [format "cint: %.2f x %.2f um" [expr {$xmax - $xmin}] [expr {$ymax - $ymin}]]
