@@ -3,10 +3,13 @@ Design review
 
 The plan was read against the specification before any circuit was drawn, and a
 second reading added three cases on injection efficiency, overrange and line timing
-(rows 10 to 12). Each finding below gives the case that fails, how serious it is, what was
-done, and the run that covers it. Figures are schematic figures at typical unless
-the row says otherwise; "signoff run" means ``signoff run signoff/haibdi.toml`` on the
-design of commit d9a1885.
+(rows 10 to 12). The first cut was then read at the corners and at crossings (rows 13 to
+17), the changed headroom plan once more (rows 18 to 21), and the cascoded front end that
+answers them by a reviewer who had only the specification and the change (rows 22 to 26).
+Each finding gives the case that fails, how serious it is, what was done, and the run that
+covers it. "Signoff run" means ``signoff run signoff/haibdi.toml`` and "crossings run"
+means ``make crossings``; rows 1 to 12 cite the design of commit d9a1885 and rows 13 to 26
+that of commit 870e803, where the drawn core is simulated from its extraction.
 
 .. list-table::
    :header-rows: 1

@@ -28,11 +28,15 @@ def device_totals(values):
 
 
 def block_of(device):
-    # element letter, then the instance path down to the model's own device
+    # element letter, then the instance path down to the model's own device; a primitive
+    # that an extraction wrote straight into a cell (its substrate resistors) has no kit
+    # subcircuit between it and the cell
     path = device.split(".")
-    if len(path) < 4:
+    kit_device = "sky130_fd_pr__" in path[-1]
+    depth = 4 if kit_device else 3
+    if len(path) < depth:
         raise hm.MeasureError(f"device {device} is not inside a leaf cell")
-    return path[-3].removeprefix("x")
+    return path[-depth + 1].removeprefix("x")
 
 
 def blocks(values):

@@ -79,3 +79,14 @@ def test_missing_file_fails(tmp_path):
     done = subprocess.run([sys.executable, SCRIPT, str(tmp_path / "none.txt")],
                           capture_output=True, text=True)
     assert done.returncode != 0
+
+
+def test_extracted_primitive_counts_to_its_cell(tmp_path):
+    devices = DEVICES + [("xinj.xm1", 2e-7)]
+    total = math.sqrt(sum(d * d for _, d in devices) + 1e-14)
+    text = detail(devices, total=total, extra="onoise.r.xcint.rfloat0 = 1e-7\n")
+    path = tmp_path / "noise_detail.txt"
+    path.write_text(text)
+    figures = noise_blocks.blocks(noise_blocks.read_detail(str(path)))
+    assert figures["cint"] == pytest.approx(0.1, abs=1e-9)
+    assert figures["inj"] == pytest.approx(0.2, abs=1e-9)
