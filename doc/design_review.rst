@@ -38,8 +38,10 @@ that of commit 870e803, where the drawn core is simulated from its extraction.
      - vrst 1.85 V, follower of short 5 V PMOS with its body on its source. The
        follower's VSG is 0.99 V at ss, -20 C, 3.15 V (28 fingers; a one-off block deck,
        not kept in the project).
-     - sf sweep at ss_cold and linearity at the crossings have no run in CI yet.
-     - not yet covered
+     - follower bench (the sf sweep): highest hold 2.11 V at ss_cold and 2.06 V at
+       ss, -20 C, 3.15 V with low resistors, against vrst now 2.05 V; linearity at the
+       crossings in doc/crossings.rst (crossings run, 870e803).
+     - covered; the cap-low crossings miss INL and mismatch, listed
    * - 3
      - Weak-inversion injection devices put 50 to 120 fF on vint, so the two windows'
        full scales differ by 4 to 8 % at the cap corners.
@@ -54,9 +56,10 @@ that of commit 870e803, where the drawn core is simulated from its extraction.
        ff_hot.
      - serious
      - The OTA output capacitors (10.9 and 18 pF) put the crossings near 1.3 MHz.
-     - stability: 77 and 70 deg at tt, 71 and 63 deg at ff_hot (signoff run). The
-       fast, hot, low-supply crossing has no run yet.
-     - rows met; crossing not yet covered
+     - stability: 77 and 70 deg at tt, 71 and 63 deg at ff_hot (signoff run). On the
+       cascoded, extracted front end 69.7 and 63.7 deg at ff_hot (signoff run, 870e803)
+       and 69.8 and 63.8 deg at ff, 85 C, 3.15 V (crossings run).
+     - covered
    * - 5
      - A line beyond full scale rails ota_n, which slews back for longer than the
        0.3 us reset, so the next line is wrong too.
@@ -83,16 +86,21 @@ that of commit 870e803, where the drawn core is simulated from its extraction.
        windows.
      - moderate
      - Hold node near 65 fF, half-size dummies on the sample switch.
-     - frame at tt: opening the switch moves the hold 9.5 mV (10 us) and 14 mV (64 us)
-       more at full scale than dark, against the plan's 1 mV.
-     - open, listed in signoff/pending
+     - frame at tt: opening the switch moved the hold 9.5 mV (10 us) and 14 mV (64 us)
+       more at full scale than dark. The sample bench sweeps vint from 0.8 to 2.0 V with
+       each window's capacitance: with the 0.42/0.5 gate and full-size dummies its INL
+       share is 0.013 and 0.030 % at tt and at most 0.12 % at the crossings, its
+       window share 0.23 % at tt (crossings run for the crossings).
+     - covered; 0.03 % over the window budget, listed
    * - 8
      - No configuration runs the four extracted rows.
      - moderate
      - A drawn cell takes its layout key in signoff/haibdi.toml and gets its own
        analog configuration.
-     - none yet: the core is not drawn.
-     - not yet covered
+     - signoff run on 870e803: the models configuration clears the drawn cells'
+       netlist key, so its benches read the extraction of ota_n, ota_p, inj and cint;
+       each drawn cell has its own analog configuration (DRC, LVS, one block row).
+     - covered
    * - 9
      - The sequencer in d_cosim draws no current, so the supply figure leaves out the
        logic.
@@ -126,3 +134,122 @@ that of commit 870e803, where the drawn core is simulated from its extraction.
      - tests/seq_tb.sv checks both directions cycle by cycle (``make test-logic``).
        The logic bench around the channel model is not built yet.
      - fixed in the sequencer
+   * - 13
+     - At cap low the integrator runs out of range at every MOS corner: vint falls to
+       0.63 V, the INL and the window mismatch are lost, and 45 fF of non-MIM and loop
+       capacitance sits on the 0.2 pF window.
+     - serious
+     - Cascoded injection transistors whose gates follow the detector nodes, vrst
+       2.05 V, the follower's current source in weak inversion, CF 5, CS 48, CH 3.
+       The range at cap low now ends at 0.85 V, but the stacks leave saturation there
+       and the non-MIM capacitance is still about 33 fF.
+     - signoff run: inl_fast 0.34, 0.49 and 0.83 % (tt, ss_cold, ff_hot),
+       full_scale_mismatch 1.22, 0.07 and 3.90 %; crossings run (doc/crossings.rst).
+     - open, listed in signoff/pending
+   * - 14
+     - The loops' gain at 100 Hz falls to 57 to 63 dB at slow and cold, worst at
+       3.45 V.
+     - serious
+     - Impact ionization in the PMOS output cascodes (31 nA of 3 uA at -20 C). Their L
+       went from 2 um to 6 um (ota_n) and 3 um (ota_p).
+     - ``signoff run`` on signoff/ota_n.toml and ota_p.toml, extracted: at least 81.6
+       and 79.9 dB at every corner and both supplies; crossings run.
+     - fixed
+   * - 15
+     - A line at twice full scale spoils the next dark line by 4.7 % (hot) and 65 to
+       98 % (cold).
+     - serious
+     - Active clamps on vint (rows 18 and 22 to 26). The loops stay closed, but at
+       ss_cold MNI's drain sits only 0.08 V above det_a and the clamped hot line still
+       pushes it into its triode region.
+     - signoff run: overrange_hot_recovery 0.19, 2.05 and 0.08 %, overrange_cold_recovery
+       0.20, 0.57 and 0.07 %.
+     - open, listed in signoff/pending
+   * - 16
+     - Opening the sample switch moves the hold 9.5 and 14 mV more at full scale than
+       dark.
+     - moderate
+     - A minimum 0.42/0.5 transmission gate with full-size dummies, because most of the
+       channel charge leaves on the hold side.
+     - sample bench at tt (``signoff sim`` on a scratch configuration of the same cells,
+       not kept): INL share 0.013 and 0.030 %, 0.23 % between the windows; crossings
+       run.
+     - INL met; the window share is 0.03 % over its budget, listed
+   * - 17
+     - The compensation capacitors take about 14,400 um2 of MIM for each column.
+     - moderate
+     - The MIM lies over each OTA's own devices.
+     - ota_n 11,842 um2 and ota_p 12,481 um2 in all (``signoff run`` on their
+       configurations).
+     - fixed
+   * - 18
+     - A passive clamp cannot hold 40 nA at the range's edge and leak under 10 pA
+       inside it.
+     - serious
+     - Active clamps: a sense device whose gate is on vint and whose source is on the
+       cascode bias, a 0.26 uA pull-down or pull-up, and a clamp device whose gate sits
+       at a rail inside the range.
+     - clamp bench (project row clamp_leakage): 2.4 pA of change between 0.85 and
+       2.05 V at every corner (signoff run); the clamps carry 1 nA at 0.68 to 0.78 V and
+       at 2.15 to 2.27 V over the corners.
+     - fixed
+   * - 19
+     - A 20 fF budget misses the mismatch row; 17 fF is needed.
+     - serious
+     - Not reached: about 33 fF, cell by cell in spice/haibdi.spice.
+     - signoff run, full_scale_mismatch as in row 13.
+     - open, listed in signoff/pending
+   * - 20
+     - vrst has no margin at either end, and a constant-gm bias at low resistance adds
+       18 to 36 mV to the follower's VSG.
+     - moderate
+     - The follower runs at 10 uA, the least that settles the hold after a two-cycle
+       pre-charge, with MF at 20 fingers. Its current still comes from the bias cell.
+     - follower bench: the highest hold is 2.11 V at ss_cold and 2.06 V at ss, -20 C,
+       3.15 V with low resistors, against vrst 2.05 V (crossings run).
+     - met with 10 mV to spare; the current's source is listed
+   * - 21
+     - The gain row at the three corners cannot see the crossing where the gain is
+       lost.
+     - moderate
+     - The locked dc_gain rows run at 3.15 and 3.45 V at every corner.
+     - ``signoff run`` on signoff/ota_n.toml and ota_p.toml.
+     - covered
+   * - 22
+     - With the first clamp sizing, INL at ff_hot is about 1.1 %, because both stacks
+       leave saturation at 0.8 to 0.86 V (hand integration of C(v) on an idealized
+       netlist).
+     - serious
+     - Confirmed on the channel. The bottom needs about 0.1 V more room than vrst,
+       vref_a and the cascodes' saturation leave.
+     - signoff run: inl_fast 0.83 % at ff_hot.
+     - open, listed in signoff/pending
+   * - 23
+     - The bottom sense PMOS draws its current from vcn and moves the cascode bias
+       inside the range (C at 0.8 V 89 fF with it, 40 fF without).
+     - serious
+     - Its threshold moved down (1 nA at 0.72 V at tt, 0.78 V at ff_hot), so at the
+       range's bottom the sense current is a small part of the pull-down's.
+     - clamp bench: 2.4 pA of clamp current change over the range (signoff run).
+     - mitigated; the C(v) run was not repeated
+   * - 24
+     - Recovery after an overrange line misses 0.1 %: gn moves 11 mV (ff_hot) and gp
+       5.7 mV while clamped, and the 0.4 us reset is 3.3 loop time constants.
+     - serious
+     - Confirmed; the thresholds cannot follow xn and xp without the room of row 22.
+     - signoff run, as row 15.
+     - open, listed in signoff/pending
+   * - 25
+     - The plan did not say where the bottom sense PMOS's body goes; on vdd the clamp
+       never engages.
+     - moderate
+     - The sense PMOS shares the follower's well, tied to vcn (cells/clamp.sch).
+     - clamp bench thresholds at every corner (signoff run).
+     - fixed
+   * - 26
+     - The full-scale mismatch has no margin left: the front end's mean C moves
+       7.1 to 11.5 fF between tt and ff_hot.
+     - moderate
+     - Confirmed on the extracted core.
+     - signoff run: 3.90 % at ff_hot.
+     - open, listed in signoff/pending

@@ -24,12 +24,12 @@ inl_fast (limit 0.5 % FS)
    inside the range at cap low.
    Attempt 3, the clamps moved out of the range, the follower at 10 uA and vrst 2.05 V
    (channel run on the cells of a3ac122, schematic): 0.36 % at tt, 0.56 % at ss_cold,
-   0.63 % at ff_hot. The first 4 nA step comes out 2 to 3.5 % short in every corner and
+   0.63 % at ff_hot. The first 4 nA step came out 2 to 3.5 % short in every corner and
    the last one 5 % short at ff_hot.
-   Attempt 4, the same design on the extracted core (channel run, a3ac122): 0.31 % at
-   tt, 0.50 % at ss_cold, 0.95 % at ff_hot. The window from the range's bottom (0.85 V at
-   cap low) to its top (2.05 V) is only just inside the region where both cascode
-   stacks are saturated, and the extracted wiring adds capacitance where they are not.
+   Attempt 4, the drawn core extracted, CH in its own column and CF 5, CS 48 (signoff
+   run, 870e803): 0.34 % at tt, 0.49 % at ss_cold, 0.83 % at ff_hot. The range at cap
+   low runs from 2.05 V down to 0.85 V, and both ends lie where the cascode stacks start
+   to leave saturation, so the capacitance on vint rises there.
 
 full_scale_mismatch (limit 2 %)
    Attempt 1, CF of 5 and CS of 60 units of 18 fF, MPI at L = 0.5 um: 2.4 % at tt (frame
@@ -38,11 +38,12 @@ full_scale_mismatch (limit 2 %)
    3.26 % at ff_hot (signoff run, d9a1885). About 45 fF of non-MIM and loop capacitance
    did not follow the MIM corner.
    Attempt 4, cascoded injection and CF 6, CS 54, CH 3 (channel run, a3ac122,
-   schematic): -1.34 % at tt, -0.03 % at ss_cold, +4.05 % at ff_hot.
-   Attempt 5, the same on the extracted core (channel run, a3ac122): -0.30 % at tt,
-   -1.50 % at ss_cold, +2.43 % at ff_hot. The non-MIM capacitance is still about 30 fF
-   (listed cell by cell in spice/haibdi.spice), so the ratio moves 3.9 % between the cap
-   corners; one CS unit moves it by 1.6 %, too coarse to centre the spread.
+   schematic): 1.34 % at tt, 0.03 % at ss_cold, 4.05 % at ff_hot.
+   Attempt 5, the drawn core extracted, CF 5, CS 48, CH 3 (signoff run, 870e803): 1.22 %
+   at tt, 0.07 % at ss_cold, 3.90 % at ff_hot. About 40 fF of non-MIM capacitance on vint
+   and the hold, the drawn cells' wiring included, does not follow the MIM corner, so
+   the ratio moves 3.9 % between the cap corners; one CS unit moves it by 1.7 %, too
+   coarse to centre the spread, and no unit count puts all three corners inside 2 %.
 
 overrange_hot_recovery and overrange_cold_recovery (limit 0.1 % FS)
    Attempt 1, the first cut with two-diode clamps on both OTA outputs: 4.7 % after a
@@ -54,21 +55,22 @@ overrange_hot_recovery and overrange_cold_recovery (limit 0.1 % FS)
    Attempt 3, the clamps' thresholds lowered to keep them out of the range, with the
    follower at 6 uA: 1.7 % and 0.26 % at tt, 3.4 % and 1.1 % at ss_cold. The follower,
    still slewing when the pre-charge released the hold, lifted it by up to 10 mV.
-   Attempt 4, the follower at 10 uA (channel run, a3ac122, extracted): 0.18 % and 0.17 %
-   at tt, 2.0 % and 0.48 % at ss_cold, 0.05 % and 0.07 % at ff_hot. At ss_cold MNI's
-   drain sits only 0.08 V above det_a, so the clamped line pushes it into the triode
-   region, gn rises 5 mV, and the 0.4 us reset is too short for the loop to take it back.
+   Attempt 4, the follower at 10 uA, the drawn core extracted (signoff run, 870e803):
+   0.19 % and 0.20 % at tt, 2.05 % and 0.57 % at ss_cold, 0.08 % and 0.07 % at ff_hot.
+   At ss_cold MNI's drain sits only 0.08 V above det_a, so the clamped line pushes it
+   into the triode region, gn rises 5 mV, and the 0.4 us reset is too short for the loop
+   to take it back.
 
 inj vint_capacitance (block row, limit 8 fF)
    Attempt 1, the first cut's MNI 16/1 and MPI 12/1: 14.3 fF at 0.8 V (cap bench at tt,
    schematic). Attempt 2, the cascodes MNC 4/1 and MPC 8/1: 16.1 fF at 0.8 V and 7.8 fF
-   at 2.0 V (schematic), 18.8 and 10.2 fF extracted (a3ac122). At 0.8 V MNC is in its
-   triode region and vint sees MNI's drain through it. Attempt 3, cascodes of 2/0.5 to
-   8/0.5 with the bias follower resized: 12 to 26 fF at 0.8 V over the corners
-   (schematic, one-off runs). A single MNI of 6/1 with the PMOS cascode alone gave 6.9 fF
-   at tt but 13.6 fF at ff_hot, and put 13 to 48 fF of loop load on vint, so it was
-   not taken. The cascodes keep the channel's rows closer to their limits than a cell
-   that meets this row, so the row stays open.
+   at 2.0 V (schematic), 18.8 and 10.2 fF extracted (``signoff sim signoff/inj.toml cap``,
+   a3ac122). At 0.8 V MNC is in its triode region and vint sees MNI's drain through it.
+   Attempt 3, cascodes of 2/0.5 to 8/0.5 with the bias follower resized: 12 to 26 fF at
+   0.8 V over the corners (schematic, one-off runs). A single MNI of 6/1 with the PMOS
+   cascode alone gave 6.9 fF at tt but 13.6 fF at ff_hot, and put 13 to 48 fF of loop
+   load on vint, so it was not taken. The cascodes keep the channel's rows closer to
+   their limits than a cell that meets this row, so the row stays open.
 
 Fixed
 -----
@@ -160,6 +162,20 @@ Sample-switch charge injection
    2.7 mV in the 64 us window (sample bench at tt). Most of the channel charge leaves on
    the hold side, so full-size dummies cancel better. A minimum 0.42/0.5 gate with
    full-size dummies leaves 0.013 % and 0.030 % of INL and 0.23 % between the windows.
+
+Hold coupled to vint in the drawn array
+   With CH among the CF units and its track beside vint's, the extracted cint coupled
+   vint to the hold by 1.8 fF and cs to the hold by 0.9 fF. The held output then moved
+   with the next line's integration: 34 mV between a dark line read during a full-scale
+   line and one read during a cold line (overrange run on the extracted core, 22 mV of
+   it the full-scale line's pull). CH now sits in a column of its own east of the array,
+   between dummies, and the extraction shows no coupling from vint and 0.04 fF from cs.
+
+Drawn cells simulated from their schematics
+   The models configuration named the drawn cells' layouts but kept [library]'s
+   netlist, so its benches still read the schematics. Each drawn cell now clears the
+   netlist key, and the runs read the extraction (each bench's cells.spice holds the
+   extracted wiring).
 
 Gate of the top sense device on vint
    A 2/0.5 sense device on the top clamp conducts partly at the dark level, and its gate

@@ -28,11 +28,15 @@ xlvl_park vdd vddd vss park_l park parkb lvl
 *   vint  inj (MNC, MPC and their wiring, cap bench extracted) 10.2 fF at 2.0 V, 18.8 fF
 *         at 0.8 V where MNC leaves saturation; clamp (sense gates, clamp sources)
 *         1.5 to 2.1 fF; intg (reset PMOS, mode gate) 1.6 fF; sh (sample gate) 0.55 fF;
-*         cint top-plate wiring 3.4 fF; wire between cells 1.5 fF: about 19 to 21 fF
+*         cint wiring 6.5 fF (1.8 of it to cs, parked in the 10 us window); wire
+*         between cells 1.5 fF: about 22 fF
 *   hold  sf (MF, mostly overlap to vss) 4.6 fF; sh (sample gate, dummies, pre-charge)
-*         2.5 to 3.0 fF; cint top-plate wiring 2.7 fF; wire 0.5 fF: about 10.5 fF
-* Together about 30 fF, over the budget. The loops' load on vint is 1 to 3 fF between
-* 1.0 and 2.0 V with the cascodes and rises steeply below 0.9 V.
+*         2.5 to 3.0 fF; cint wiring 2.9 fF; wire 0.5 fF: about 11 fF
+* Together about 33 fF, over the budget; the 10 us window's full scale (1.015 V at tt,
+* signoff run) puts 37 fF beside the MIM. cint adds about 1.1 fF of metal over each
+* unit's own plate, which scales with the unit count and so moves both windows alike.
+* The loops' load on vint is 1 to 3 fF between 1.0 and 2.0 V with the cascodes and rises
+* steeply below 0.9 V.
 
 * estimated wire loads between cells, 0.1 fF/um; the wiring inside the drawn cells
 * (inj, cint, ota_n, ota_p) comes from their extraction

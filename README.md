@@ -9,24 +9,28 @@ a PMOS follower: 20 nA of difference current moves the output by 1 V.
 ## Block diagram
 
 ```
- vblind ─[blind 100k]─ det_b ─┬──────────── MPI ───────┐
-                              │              │ gate     │
-           vref_b ─(+)ota_p(−)┴──────────────┘          │
-                                                        vint ─┬─ CF ─ vss
-                                                              ├─ mode ─ CS ─ vss   (park: CS to vrst)
-                                                              ├─ reset ─ vrst
-                                                              └─ sample ─ hold ─┬─ CH ─ vss
-           vref_a ─(+)ota_n(−)┬──────────────┐          │                      ├─ pre-charge ─ vrst
-                              │              │ gate     │                      └─ PMOS follower ─ out
-   vss ─[active 100k]─ det_a ─┴──────────── MNI ───────┘
+ vblind ─[blind 100k]─ det_b ─┬─────────── MPI ── xp ── MPC ──┐
+                              │             │ gp         │ vcp │
+           vref_b ─(+)ota_p(−)┴─────────────┘            │     │
+                                                           │     vint ─┬─ CF ─ vss
+                                     clamp: cascode biases ┤           ├─ mode ─ CS ─ vss   (park: CS to vrst)
+                                     and vint clamps ──────┼───────────┤─ reset ─ vrst
+                                                           │           └─ sample ─ hold ─┬─ CH ─ vss
+           vref_a ─(+)ota_n(−)┬─────────────┐            │ vcn │                      ├─ pre-charge ─ vrst
+                              │             │ gn         │     │                      └─ PMOS follower ─ out
+   vss ─[active 100k]─ det_a ─┴─────────── MNI ── xn ── MNC ──┘
 
  clk, rst_n, speed ─ sequencer (1.8 V) ─ 5 level shifters ─ reset, pre-charge, sample, mode, park
 ```
 
 The active detector sinks its current through MNI and the blind detector sources its
 current through MPI, so the two 5 uA currents cancel at vint and only the difference is
-integrated. A warmer active detector pulls vint down, so `out` falls by 1 V at full
-scale from 2.70 V dark (frame testbench at tt, in the run below).
+integrated. Each injection transistor has a cascode (MNC, MPC) between it and vint, whose
+gate follows its detector node, so the loops no longer load vint as they hold the
+detector nodes. The clamp cell sets those cascode gates and holds vint inside the range
+where both stacks stay saturated when a line goes beyond full scale. A warmer active
+detector pulls vint down, so `out` falls by 1 V at full scale from 2.91 V dark (frame
+testbench at tt, signoff run below).
 
 | Port | Use |
 |---|---|
@@ -34,97 +38,122 @@ scale from 2.70 V dark (frame testbench at tt, in the run below).
 | vddd | 1.8 V logic supply for the sequencer and level-shifter inputs |
 | det_a, det_b | active and blind detector nodes |
 | vref_a, vref_b | detector references, 0.50 V and 2.50 V |
-| vrst | integrator reset and hold pre-charge level, 1.85 V |
+| vrst | integrator reset and hold pre-charge level, 2.05 V |
 | clk, rst_n, speed | 10 MHz line clock, active-low reset, window select (0: 10 us, 1: 64 us) |
 | out | held output, drives 1 pF |
 | valid | high while `out` holds a settled sample |
 
+The drawn core is ota_n, ota_p, inj and cint, each from one Magic script under layout/.
+CH sits in a column of its own beside the CF and CS array, so neither vint nor cs couples
+into the held sample.
+
+![the drawn core: ota_n, ota_p, inj and cint (make layout-png)](doc/layout.png)
+
 ## Results
 
-These are the rows of the specification, and the project's own overrange rows, from
-`signoff run signoff/haibdi.toml` on the design of commit d9a1885 (20 December 2026).
-Every figure comes from the schematic netlists (no layout is drawn yet). A row is held
-at tt, ss_cold and ff_hot unless the table says tt only. The verdict of that run is
-SIGNOFF OPEN: every failing item stands in signoff/pending.
+These are the rows of the specification and the project's own rows, from `signoff run
+signoff/haibdi.toml` on the design of commit 870e803 (20 December 2026), with the drawn
+core (ota_n, ota_p, inj, cint) simulated from its extraction (capacitance only) and the
+other cells from their schematics. A row is held at tt, ss_cold and ff_hot unless the
+table says tt only. The verdict of that run is SIGNOFF OPEN: every failing item stands in
+signoff/pending.
 
 | Row | Limit | tt | Worst corner | Source | Status |
 |---|---|---|---|---|---|
-| full_scale_typical (tt only) | 0.95 to 1.05 V | 0.997 V | | schematic, frame | met |
-| full_scale | 0.80 to 1.20 V | 0.997 V | 1.136 V ff_hot | schematic, frame | met |
-| supply_current (tt only) | at most 120 uA | 78.0 uA | | schematic, frame | met, logic not counted |
-| injection_efficiency | at least 0.99 | 1.000 | 0.99997 ss_cold | schematic, injection | met |
-| offset_sigma_active (tt, 30 samples) | at most 3 mV | 1.49 mV | | schematic, offset | met |
-| offset_sigma_blind (tt, 30 samples) | at most 3 mV | 0.61 mV | | schematic, offset | met |
-| noise | at most 0.5 pA/rtHz | 0.370 | 0.379 ff_hot | schematic, noise (.noise estimate) | met |
-| inl_fast | at most 0.5 % FS | 0.26 % | 1.37 % ff_hot | schematic, linearity | missed at ff_hot |
-| inl_slow | at most 0.5 % FS | 0.14 % | 0.34 % ff_hot | schematic, linearity | met |
-| full_scale_mismatch | at most 2 % | 0.74 % | 3.26 % ff_hot | schematic, linearity | missed at ff_hot |
-| phase_margin_active | at least 60 deg | 77 deg | 71 deg ff_hot | schematic, stability | met |
-| phase_margin_blind | at least 60 deg | 70 deg | 63 deg ff_hot | schematic, stability | met |
-| startup (1 us and 1 ms ramps) | at most 50 us | 2.2 us | 3.2 us ss_cold | schematic, startup | met |
+| full_scale_typical (tt only) | 0.95 to 1.05 V | 1.015 V | | extracted core, frame | met |
+| full_scale | 0.80 to 1.20 V | 1.015 V | 0.883 V ss_cold | extracted core, frame | met |
+| supply_current (tt only) | at most 120 uA | 82.3 uA | | extracted core, frame | met, logic not counted |
+| injection_efficiency | at least 0.99 | 1.0005 | 0.9984 ff_hot | extracted core, injection | met |
+| offset_sigma_active (tt, 30 samples) | at most 3 mV | 1.40 mV | | extracted core, offset | met |
+| offset_sigma_blind (tt, 30 samples) | at most 3 mV | 0.66 mV | | extracted core, offset | met |
+| noise | at most 0.5 pA/rtHz | 0.371 | 0.379 ff_hot | extracted core, noise (.noise estimate, signoff sim on 246635c) | met |
+| inl_fast | at most 0.5 % FS | 0.34 % | 0.83 % ff_hot | extracted core, linearity | missed at ff_hot |
+| inl_slow | at most 0.5 % FS | 0.11 % | 0.31 % ss_cold | extracted core, linearity | met |
+| full_scale_mismatch | at most 2 % | 1.22 % | 3.90 % ff_hot | extracted core, linearity | missed at ff_hot |
+| phase_margin_active | at least 60 deg | 75.7 deg | 69.7 deg ff_hot | extracted core, stability | met |
+| phase_margin_blind | at least 60 deg | 71.1 deg | 63.7 deg ff_hot | extracted core, stability | met |
+| startup (1 us and 1 ms ramps) | at most 50 us | 2.7 us | 4.2 us ss_cold | extracted core, startup | met |
 | model_agreement | at most 2 % | | | model not built | pending |
 | logic_bench, logic_reset | 0 | | | logic bench not built | pending |
 | setup and hold slack, slow and fast | at least 0 ns | | | flow not built | pending |
 | route_violations | 0 | | | flow not built | pending |
-| offset_sigma_active_stretch (stretch) | at most 1.5 mV | 1.49 mV | | schematic, offset | met |
-| offset_sigma_blind_stretch (stretch) | at most 1.5 mV | 0.61 mV | | schematic, offset | met |
-| noise_stretch (stretch) | at most 0.3 pA/rtHz | 0.370 | 0.379 ff_hot | schematic, noise | missed |
-| overrange_hot_recovery (project) | at most 0.1 % FS | 4.7 % | 4.75 % ss_cold | schematic, overrange | missed |
-| overrange_cold_recovery (project) | at most 0.1 % FS | 65 % | 98 % ff_hot | schematic, overrange | missed |
+| offset_sigma_active_stretch (stretch) | at most 1.5 mV | 1.40 mV | | extracted core, offset | met |
+| offset_sigma_blind_stretch (stretch) | at most 1.5 mV | 0.66 mV | | extracted core, offset | met |
+| noise_stretch (stretch) | at most 0.3 pA/rtHz | 0.371 | 0.379 ff_hot | extracted core, noise (signoff sim on 246635c) | missed |
+| overrange_hot_recovery (project) | at most 0.1 % FS | 0.19 % | 2.05 % ss_cold | extracted core, overrange | missed |
+| overrange_cold_recovery (project) | at most 0.1 % FS | 0.20 % | 0.57 % ss_cold | extracted core, overrange | missed |
+| clamp_leakage (project) | at most 10 pA | 2.4 pA | 2.4 pA | extracted core, clamp | met |
+
+The drawn cells carry one locked row each in their own configuration, which also runs
+Magic's and KLayout's DRC and an LVS match (``signoff run signoff/CELL.toml`` on 870e803,
+every one with zero DRC errors and an LVS match):
+
+| Configuration | Row | Limit | tt | Worst corner | Status |
+|---|---|---|---|---|---|
+| ota_n | dc_gain at 3.15 and 3.45 V | at least 60 dB | 84.4 dB | 79.9 dB ff_hot, 3.45 V | met |
+| ota_p | dc_gain at 3.15 and 3.45 V | at least 60 dB | 82.8 dB | 80.2 dB ss_cold, 3.15 V | met |
+| inj | vint_capacitance | at most 8 fF | 18.8 fF | 26.3 fF ff_hot | missed |
+| cint | ratio_error | at most 1.5 % | 0.62 % | 0.73 % ff_hot | met |
 
 The supply figure counts vdd and vddd over one line of the frame testbench. The
 sequencer runs in Icarus through d_cosim there and draws nothing, so the figure covers
-the analog blocks and the level shifters only. The 64 us window's full scale is 1.002 V
-at tt in the frame testbench. The noise testbench also splits the input-referred noise
-by cell: ota_n gives 0.246 pA/rtHz and ota_p 0.276 at tt.
+the analog blocks and the level shifters only. The noise testbench also splits the
+input-referred noise by cell. The rows' behaviour at the crossings of the specification's
+ranges, which CI does not run, is recorded in doc/crossings.rst.
 
 What is missing, and why, is listed in signoff/pending, which CI prints. The design
-failures met so far are in doc/failures.rst and the review of the plan in
-doc/design_review.rst.
+failures met so far are in doc/failures.rst and the review of the plan and of each change
+in doc/design_review.rst.
 
 ## Running it
 
 The project needs `signoff`, the sign-off command installed on this machine. Only
 SIGNOFF PASS, its last line, counts as signed off. It also uses ngspice 45 with
-XSPICE d_cosim, Icarus Verilog, xschem, the SKY130 kit under `$PDK_ROOT`, and Python 3
-with pytest and matplotlib, which the make targets install with pip.
+XSPICE d_cosim, Icarus Verilog, xschem, Magic, netgen and KLayout, the SKY130 kit under
+`$PDK_ROOT`, and Python 3 with pytest and matplotlib, which the make targets install with
+pip.
 
 ```
-make frame    # the frame testbench at tt, and doc/frame_tt.png of out and vint
-make check    # what CI runs: build, tests, signoff run on each configuration, pending list
+make frame       # the frame testbench at tt, and doc/frame_tt.png of out and vint
+make check       # what CI runs: build, tests, signoff run on each configuration, pending list
+make crossings   # each block's shortest bench and the linearity at the crossings (not in CI)
+make layout-png  # doc/layout.png of the drawn core, with KLayout's Python module
 ```
 
+`make layouts` runs the four Magic scripts under layout/ into build/layout/.
 `make overrange` runs the overrange testbench at tt: a dark line after a line at twice
 full scale, hot and then cold. `make test` runs the Python tests and the sequencer's
-Icarus testbench alone.
+Icarus testbench alone. The planted faults are patches under tests/faults/, applied to a
+copy of the project by the fault check of signoff/haibdi.toml (a bias resistor's length,
+caught by the noise row) and of signoff/cint.toml (a vint track drawn too long, caught by
+the ratio row).
 
 ![out and vint over a few lines at tt](doc/frame_tt.png)
 
-## Testbench times
+## Configuration times
 
-One ngspice thread per run, at tt, timed with `signoff sim` on this machine. The whole
-`signoff run` takes about 5 minutes on 8 cores, because the corners run side by side.
+Each configuration's `signoff run` on 8 cores on this machine, one ngspice thread for
+each run (870e803).
 
-| Testbench | Time at tt |
+| Configuration | Time |
 |---|---|
-| stability | 2 s |
-| offset (30 samples) | 4 s |
-| injection | 2 s |
-| startup (two ramps) | 4 s |
-| noise | 2 s |
-| frame | 1.5 min |
-| linearity | 3.3 min |
-| overrange | 1.7 min |
+| haibdi (every row at three corners, the extracted core, one fault) | 12.7 min |
+| ota_n | 21 s |
+| ota_p | 24 s |
+| inj | 9 s |
+| cint (with its fault) | 14 s |
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | cells/ | leaf cells as xschem schematics, netlisted into build/ by make |
+| layout/ | one Magic script for each drawn cell, run by make into build/layout/ |
 | spice/ | the channel (`haibdi`), its front end, and the sequencer's d_cosim bridge |
 | rtl/ | the sequencer in SystemVerilog |
-| benches/ | ngspice testbenches, one per figure group |
-| scripts/ | Python that turns testbench output into figures, and the frame plot |
-| tests/ | pytest tests, the sequencer's Icarus testbench, and tests/cases/ |
-| signoff/ | the locked limits, the configuration and the pending list |
-| doc/ | design review, design failures and plots |
+| benches/ | ngspice testbenches, one per figure group, and the drawn cells' block benches |
+| scripts/ | Python that turns testbench output into figures, and the plots |
+| tests/ | pytest tests, the sequencer's Icarus testbench, tests/cases/ and tests/faults/ |
+| signoff/ | the locked limits, the configurations and the pending list |
+| crossings/ | the configuration of the crossings, run by `make crossings` outside CI |
+| doc/ | design review, design failures, crossings and plots |
