@@ -152,8 +152,9 @@ that of commit 870e803, where the drawn core is simulated from its extraction.
      - serious
      - Impact ionization in the PMOS output cascodes (31 nA of 3 uA at -20 C). Their L
        went from 2 um to 6 um (ota_n) and 3 um (ota_p).
-     - ``signoff run`` on signoff/ota_n.toml and ota_p.toml, extracted: at least 81.6
-       and 79.9 dB at every corner and both supplies; crossings run.
+     - ``signoff run`` on signoff/ota_n.toml and ota_p.toml, extracted: at least 79.9 dB
+       (ota_n) and 80.2 dB (ota_p) at every corner and both supplies; at least 79.9 dB at
+       the crossings (crossings run).
      - fixed
    * - 15
      - A line at twice full scale spoils the next dark line by 4.7 % (hot) and 65 to
