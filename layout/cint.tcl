@@ -21,16 +21,8 @@ set moat 4.0
 set margin 1.0
 set jumper 1.0
 
-# drawing helpers, all in um
-proc um {value} {
-    return "[expr {round($value * 200) / 200.0}]um"
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
+# drawing helpers: um and rect from the shared file, the rest below
+source [file join [file dirname [info script]] draw.tcl]
 
 proc square {layer x y size} {
     set half [expr {$size / 2.0}]

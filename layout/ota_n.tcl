@@ -5,37 +5,6 @@ set top ${cell}_draft
 
 source [file join [file dirname [info script]] draw.tcl]
 
-# MIM units on the generator's own array pitch (33.06 by 31.6 um): bottom plates merged in
-# m3, top plates strapped in m4 by column up to a bar above the top row
-proc mim {x0 y0 slots} {
-    global top
-    load ${top}_mim -silent
-    sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
-        [dict create w 30 l 30]]
-    load $top
-    set rows {}
-    set columns {}
-    foreach slot $slots {
-        lassign $slot column row
-        lappend rows $row
-        lappend columns $column
-        set x [expr {$x0 + $column * 33.06}]
-        set y [expr {$y0 + $row * 31.6}]
-        getcell ${top}_mim child 0 0 parent [um $x] [um $y]
-        set east [expr {[lsearch -exact $slots [list [expr {$column + 1}] $row]] >= 0 ? 17.13 : 15.93}]
-        set north [expr {[lsearch -exact $slots [list $column [expr {$row + 1}]]] >= 0 ? 16.4 : 15.2}]
-        rect m3 [expr {$x - 15.93}] [expr {$y - 15.2}] [expr {$x + $east}] [expr {$y + $north}]
-    }
-    set y_bar [expr {$y0 + [tcl::mathfunc::max {*}$rows] * 31.6 + 16.1}]
-    set columns [lsort -integer -unique $columns]
-    foreach column $columns {
-        vwire m4 [expr {$x0 + $column * 33.06 - 0.73}] [expr {$y0 - 14.0}] $y_bar 2.0
-    }
-    hwire m4 $y_bar [expr {$x0 + [lindex $columns 0] * 33.06 - 1.73}] \
-        [expr {$x0 + [lindex $columns end] * 33.06 + 0.27}] 0.8
-    return $y_bar
-}
-
 # device rows, bottom to top
 device sink_a nfet 4 16 8
 device sink_b nfet 4 16 8
