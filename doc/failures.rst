@@ -128,11 +128,12 @@ Start-up figure for a slow ramp
    as zero.
 
 OTA gain at slow and cold on a high supply
-   The gain benches gave 60.1 dB for ota_n at ss, -20 C, 3.45 V (84.8 dB at tt). The
+   The gain benches gave 60.1 dB for ota_n at ss, -20 C, 3.45 V (84.8 dB at tt; signoff sim on a scratch
+   configuration of the first cut's cells, not kept). The
    output's conductance there was 100 nS against 1.8 nS at tt: the PMOS output cascode,
    at L = 2 um with 1.4 V across it, lost 31 nA of its 3 uA to impact ionization (one-off
    operating point). Both OTAs' PMOS cascodes are longer now, 6 um in ota_n and 3 um in
-   ota_p: 82 dB and 80.7 dB at that crossing. ota_p at 6 um lost phase margin at ff_hot
+   ota_p: 82 dB and 80.7 dB at that crossing (same scratch runs). ota_p at 6 um lost phase margin at ff_hot
    (59.7 deg), so it stays at 3 um (62 deg there, stability bench on the first cut's
    front end).
 
@@ -153,13 +154,14 @@ Follower slewing into the released hold
    At 6 uA the follower was still rising when the two-cycle pre-charge released the
    hold, and its gate charge lifted the hold by up to 10 mV at ss_cold after a
    full-scale line (scratch overrange run). 10 uA, with MF at 20 fingers to keep its VSG,
-   settles in time; the follower keeps 2.11 V of headroom at ss_cold and 2.06 V with low
-   resistors (follower bench).
+   settles in time; the follower keeps 2.11 V of headroom at ss_cold (follower bench, signoff
+   sim on a scratch configuration) and 2.06 V with low resistors (crossings run, 870e803).
 
 Sample-switch charge injection
    With a 0.84/0.5 transmission gate and half-size dummies, opening the sample switch
    moved the hold 14.7 mV at 0.8 V and 2.3 mV at 2.0 V in the 10 us window, 21.8 and
-   2.7 mV in the 64 us window (sample bench at tt). Most of the channel charge leaves on
+   2.7 mV in the 64 us window (sample bench at tt, signoff sim on a scratch configuration
+   of the same cells, not kept). Most of the channel charge leaves on
    the hold side, so full-size dummies cancel better. A minimum 0.42/0.5 gate with
    full-size dummies leaves 0.013 % and 0.030 % of INL and 0.23 % between the windows.
 
@@ -167,8 +169,8 @@ Hold coupled to vint in the drawn array
    With CH among the CF units and its track beside vint's, the extracted cint coupled
    vint to the hold by 1.8 fF and cs to the hold by 0.9 fF. The held output then moved
    with the next line's integration: 34 mV between a dark line read during a full-scale
-   line and one read during a cold line (overrange run on the extracted core, 22 mV of
-   it the full-scale line's pull). CH now sits in a column of its own east of the array,
+   line and one read during a cold line (overrange channel run on the extracted core of
+   a3ac122, 22 mV of it the full-scale line's pull). CH now sits in a column of its own east of the array,
    between dummies, and the extraction shows no coupling from vint and 0.04 fF from cs.
 
 Drawn cells simulated from their schematics
