@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := $(BUILD)/signoff
 
-.PHONY: all layouts netlists crossings layout-png setup test test-scripts test-logic signoff check frame overrange clean
+.PHONY: all layouts netlists crossings layout-png setup test logic flow model-params records datasheet signoff check frame frame-gates overrange clean
 all: netlists layouts $(BUILD)/haibdi_seq.vvp
 
 netlists: $(NETLISTS)
@@ -48,15 +48,35 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest matplotlib
 
-test: test-scripts test-logic
-
-test-scripts:
+test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-test-logic: | $(BUILD)
-	iverilog -g2012 -s seq_tb -o $(BUILD)/seq_tb.vvp rtl/haibdi_seq.sv tests/seq_tb.sv
-	vvp -n $(BUILD)/seq_tb.vvp | tee $(BUILD)/seq_tb.log
-	@grep -q '^failures = 0$$' $(BUILD)/seq_tb.log
+# the logic bench and the reset test, as the bench logic runs them
+logic:
+	bash scripts/logic_bench.sh
+
+# place and route of the sequencer, figures for the bench flow
+flow:
+	flow/run_flow.sh
+
+# The logic bench runs the model on the parameters of a model bench run at tt, kept in
+# model/typical.args. Renew them after a change that moves the model's figures.
+MODEL_RUN ?= $(SIM)/haibdi/spec/model/tt
+model-params:
+	@test -s $(MODEL_RUN)/params.args || { echo "no model bench run in $(MODEL_RUN)"; exit 1; }
+	{ echo "# written by make model-params from the model bench at tt ($(MODEL_RUN))"; \
+	  cat $(MODEL_RUN)/params.args; } > model/typical.args
+
+# records too long for CI, on the model with a model bench run's parameters: the transfer
+# curve in both windows beside the linearity bench's transistors, and a frame of 480 lines
+MODEL_PARAMS ?= $(MODEL_RUN)/params.args
+LINEARITY_LOG ?= $(SIM)/haibdi/spec/linearity/tt/run.log
+RECORD_LABEL ?= model at tt
+records: setup
+	$(PYTHON) scripts/model_records.py transfer $(MODEL_PARAMS) doc/model_transfer.txt doc/transfer.png \
+	  $(LINEARITY_LOG) "$(RECORD_LABEL)"
+	$(PYTHON) scripts/model_records.py frame $(MODEL_PARAMS) doc/model_frame.txt doc/frame_model.png \
+	  "$(RECORD_LABEL)"
 
 # every configuration, whole; the pending list is printed whatever the verdict
 signoff: all
@@ -70,11 +90,43 @@ check: setup all test signoff
 frame: setup all
 	signoff sim signoff/haibdi.toml frame --corner tt
 	$(PYTHON) scripts/plot_frame.py $(SIM)/haibdi.sim.frame/spec/frame/tt/frame_wave.txt \
-	  doc/frame_tt.png "frame testbench at tt: 10 us lines, then 64 us lines (make frame)"
+	  doc/frame_tt.png "frame testbench at tt: 10 us lines, then 64 us lines (make frame on $(shell git describe --always --dirty))"
+
+# The sequencer as the kit's 1.8 V cells, extracted from their layouts, for the frame
+# testbench with its logic at transistor level. Too slow for CI (see the README).
+SC_LIB := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd
+$(BUILD)/haibdi_seq_gates.json: rtl/haibdi_seq.sv scripts/synth_seq.tcl | $(BUILD)
+	LIBERTY=$(SC_LIB)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib NETLIST=$@ \
+	  yosys -q -l $(BUILD)/haibdi_seq_synth.log -c scripts/synth_seq.tcl
+
+$(BUILD)/haibdi_seq_gates.spice: $(BUILD)/haibdi_seq_gates.json scripts/seq_netlist.py
+	$(PYTHON) scripts/seq_netlist.py $< $@ --mag $(SC_LIB)/mag --magicrc $(MAGICRC)
+
+FRAME_GATES_CORNER ?= tt
+frame-gates: all $(BUILD)/haibdi_seq_gates.spice
+	sed -e 's#spice/seq_bridge.spice#spice/seq_gates.spice#' -e '/^\.model haibdi_seq_cosim/d' \
+	  benches/frame.sp > $(BUILD)/frame_gates.sp
+	grep -q 'seq_gates.spice' $(BUILD)/frame_gates.sp
+	signoff sim records/frame_gates.toml frame_gates --corner $(FRAME_GATES_CORNER) \
+	  --out $(SIM)/frame_gates_$(FRAME_GATES_CORNER)
 
 # dark lines after lines at twice full scale, hot and cold, at tt alone
 overrange: setup all
 	signoff sim signoff/haibdi.toml overrange --corner tt
+
+# datasheet table and plots from signoff runs; the label must name the runs' commit
+DATASHEET_RUN ?= $(SIM)/haibdi
+DATASHEET_CELLS ?= ota_n ota_p inj cint
+DATASHEET_NOISE ?= $(DATASHEET_RUN)/spec/noise/tt
+DATASHEET_LOOP ?= $(DATASHEET_RUN)/spec/stability/tt
+DATASHEET_LABEL ?= signoff run on $(shell git describe --always --dirty)
+DATASHEET_CELL_LABEL ?= $(DATASHEET_LABEL)
+datasheet: setup
+	$(PYTHON) scripts/datasheet_rows.py --out doc/datasheet_rows.rst \
+	  --channel signoff/haibdi.toml $(DATASHEET_RUN)/spec/values.csv "$(DATASHEET_LABEL)" \
+	  $(foreach cell,$(DATASHEET_CELLS),--block signoff/$(cell).toml $(SIM)/$(cell)/spec/values.csv "$(DATASHEET_CELL_LABEL)")
+	$(PYTHON) scripts/plot_datasheet.py noise $(DATASHEET_NOISE) doc/noise.png "$(DATASHEET_LABEL), noise at tt"
+	$(PYTHON) scripts/plot_datasheet.py loop $(DATASHEET_LOOP) doc/loop_gain.png "$(DATASHEET_LABEL), stability at tt"
 
 # picture of the drawn core for the README, with KLayout's Python module
 PYTHON_EXE ?= python3

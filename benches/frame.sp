@@ -1,7 +1,7 @@
 * frame: whole channel, dark and full-scale lines in both windows, with a speed change
 
 .include "$ROOT/spice/haibdi.spice"
-.model haibdi_seq_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/haibdi_seq.vvp"]
+.include "$ROOT/spice/seq_gates.spice"
 
 .include "$ROOT/benches/channel_bench.spice"
 
@@ -17,7 +17,7 @@ vdt dtk 0 pwl(0 0 {t0 + 20.65u} 0 {t0 + 20.67u} {dt_fs} {t0 + 31.05u} {dt_fs} {t
 
 .control
 set num_threads=1
-save v(out) v(xdut.vint) v(xdut.hold) i(vvdd) i(vvddd) v(trim)
+save v(out) v(xdut.vint) v(xdut.hold) v(valid) i(vvdd) i(vvddd) v(trim)
 tran 50n $&t_stop uic
 let t_15p9 = t0 + 15.9u
 let t_26p3 = t0 + 26.3u
@@ -51,6 +51,6 @@ meas tran supply_a avg isup from = $&t_10p4 to = $&t_20p8
 let supply_ua = supply_a * 1e6
 print full_scale_fast_v full_scale_slow_v supply_ua trim_mv
 * waveforms for the frame plot (make frame)
-wrdata frame_wave.txt v(out) v(xdut.vint)
+wrdata frame_wave.txt v(out) v(xdut.vint) v(valid)
 .endc
 .end

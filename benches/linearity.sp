@@ -1,6 +1,7 @@
 * linearity: whole channel, six levels from 0 to 20 nA in each window
 
 .include "$ROOT/spice/haibdi.spice"
+.include "$ROOT/spice/seq_bridge.spice"
 .model haibdi_seq_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/haibdi_seq.vvp"]
 
 .include "$ROOT/benches/channel_bench.spice"

@@ -46,5 +46,12 @@ setplot noise1
 let input_pa = mean(inoise_spectrum) * 1e12
 print input_pa
 print all > noise_detail.txt
+
+* spectrum for the datasheet, after the 10 kHz point so input_pa and the detail stay as they were
+noise v(vint) iin dec 10 10 10meg
+setplot noise3
+set wr_singlescale
+set wr_vecnames
+wrdata noise_spectrum.txt inoise_spectrum onoise_spectrum
 .endc
 .end

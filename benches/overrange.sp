@@ -1,6 +1,7 @@
 * overrange: a dark line after a line at twice full scale, hot and cold, in the 10 us window
 
 .include "$ROOT/spice/haibdi.spice"
+.include "$ROOT/spice/seq_bridge.spice"
 .model haibdi_seq_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/haibdi_seq.vvp"]
 
 .include "$ROOT/benches/channel_bench.spice"
@@ -20,7 +21,7 @@ vdt dtk 0 pwl(0 0 {t0 + 20.8u - 150n} 0 {t0 + 20.8u - 130n} {dt_fs} {t0 + 31.2u 
 
 .control
 set num_threads=1
-save v(out) v(xdut.vint) v(xdut.gn) v(xdut.gp) v(det_a) v(det_b)
+save v(out) v(xdut.vint) v(xdut.xcore.gn) v(xdut.xcore.gp) v(det_a) v(det_b)
 tran 50n $&t_stop uic
 let t_ref = t0 + 26.3u
 let t_fs = t0 + 36.7u
@@ -39,9 +40,9 @@ let t_hot_line = t0 + 41.6u
 let t_hot_end = t0 + 52u
 let t_cold_line = t0 + 62.4u
 let t_cold_end = t0 + 72.8u
-meas tran or_gn_max max v(xdut.gn) from = $&t_hot_line to = $&t_hot_end
+meas tran or_gn_max max v(xdut.xcore.gn) from = $&t_hot_line to = $&t_hot_end
 meas tran or_det_a_min min v(det_a) from = $&t_hot_line to = $&t_hot_end
-meas tran or_gp_min min v(xdut.gp) from = $&t_cold_line to = $&t_cold_end
+meas tran or_gp_min min v(xdut.xcore.gp) from = $&t_cold_line to = $&t_cold_end
 meas tran or_det_b_max max v(det_b) from = $&t_cold_line to = $&t_cold_end
 .endc
 .end

@@ -30,6 +30,9 @@ vint vint 0 {vint_level}
 set num_threads=1
 let pm_n = vector(3)
 let pm_p = vector(3)
+* both loops at the first level (vint 2.05 V) go to files for the datasheet plot
+set wr_singlescale
+set wr_vecnames
 let k = 0
 foreach level 2.05 0.85 0.6
   alterparam vint_level = $level
@@ -42,6 +45,11 @@ foreach level 2.05 0.85 0.6
   let ph_n = 180 + 180 / pi * cph(loop_n)
   meas ac pm_at_n find ph_n at = ugf_n
   let pm_n[k] = pm_at_n
+  if k eq 0
+    let gain_active_db = db(loop_n)
+    let phase_active_deg = 180 / pi * cph(loop_n)
+    wrdata loop_active.txt gain_active_db phase_active_deg
+  end
   alterparam ac_n = 0
   alterparam ac_p = 1
   reset
@@ -51,6 +59,11 @@ foreach level 2.05 0.85 0.6
   let ph_p = 180 + 180 / pi * cph(loop_p)
   meas ac pm_at_p find ph_p at = ugf_p
   let pm_p[k] = pm_at_p
+  if k eq 0
+    let gain_blind_db = db(loop_p)
+    let phase_blind_deg = 180 / pi * cph(loop_p)
+    wrdata loop_blind.txt gain_blind_db phase_blind_deg
+  end
   let k = k + 1
 end
 let phase_margin_active_deg = vecmin(pm_n)

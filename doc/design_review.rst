@@ -105,9 +105,12 @@ that of commit 870e803, where the drawn core is simulated from its extraction.
      - The sequencer in d_cosim draws no current, so the supply figure leaves out the
        logic.
      - moderate
-     - The README's supply figure says so.
-     - frame supply_ua 78.0 uA at tt, analog blocks and level shifters only.
-     - stated; the gate-level run is not built
+     - The synthesised sequencer is built as the kit's 1.8 V cells, extracted from
+       their layouts, and ``make frame-gates`` runs the frame testbench on it. That run
+       was stopped unfinished after 80 minutes a corner, so CI keeps d_cosim and the
+       README's supply figure says that it leaves the logic out.
+     - ``make frame-gates`` at tt, ss_cold and ff_hot, stopped unfinished.
+     - open, listed in signoff/pending (supply_logic)
    * - 10
      - The efficiency as drain current over detector current is 1 at DC whatever the
        OTA does, so a loop with no gain passes.
@@ -131,8 +134,8 @@ that of commit 870e803, where the drawn core is simulated from its extraction.
      - moderate
      - The changing line keeps its old length, including its reset phase; the newly
        registered speed sets the length from the next window.
-     - tests/seq_tb.sv checks both directions cycle by cycle (``make test-logic``).
-       The logic bench around the channel model is not built yet.
+     - The logic bench (benches/logic_tb.sv around the channel model) checks both
+       directions cycle by cycle and each line's length: 0 failures (signoff run).
      - fixed in the sequencer
    * - 13
      - At cap low the integrator runs out of range at every MOS corner: vint falls to
@@ -254,3 +257,20 @@ that of commit 870e803, where the drawn core is simulated from its extraction.
      - Confirmed on the extracted core.
      - signoff run: 3.90 % at ff_hot.
      - open, listed in signoff/pending
+   * - 27
+     - An ``rst_n`` asserted inside a 64 us line opens the mode switch and closes the
+       park switch on the same edge, the one case without an idle cycle between two
+       switches on one node (CS). The same edge opens the sample switch and closes the
+       reset switch on vint.
+     - minor
+     - Harmless, so the sequencer keeps its asynchronous reset. Every switch that
+       closes on that edge (reset, park) ties its node to vrst, and so does every path
+       through a switch still opening, so an overlap can only join nodes that are all
+       being pulled to vrst. ``valid`` falls on the same edge, so the spoiled line is
+       never read, and the first window opens three clock edges after the release.
+     - The logic bench asserts ``rst_n`` at cycle 390 of a 64 us line with the sample
+       closed and checks the reset values, that the next two 64 us lines run 694
+       cycles and that the next lines' held outputs match known currents; the reset
+       test asserts ``rst_n`` on the speed pin's sampling edge in both directions and
+       at 200 random points (0 failures and 0 unknown outputs, signoff run).
+     - harmless, shown

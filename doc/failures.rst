@@ -75,6 +75,29 @@ inj vint_capacitance (block row, limit 8 fF)
 Fixed
 -----
 
+Model capacitance table too coarse at the bottom
+   The first cut of the channel model took its tables at six levels from 0.85 to 2.05
+   V and gave a 10 us INL of 1.1 % FS at tt against 0.34 % on the transistors (the
+   model's transfer curve on scratch parameters). The capacitance at vint rises from
+   119 fF at 1.1 V to 140 fF at 0.85 V, and a straight line between 1.09 and 0.85 V put
+   that rise inside the range. The tables now have ten levels from 0.75 V, five of them
+   below 1.0 V.
+
+Model held flat below its lowest level
+   With the lowest level at 0.85 V, the 64 us full scale at ff_hot came out 3.8 % under
+   the transistors (model bench at ff_hot on a scratch configuration). The hold falls to
+   0.80 V there, and the follower's table was held flat beyond its end, so the model's
+   output stopped at 1.627 V. The levels now reach 0.75 V and the end segments carry on
+   beyond the table.
+
+Charge sharing at the join on the local capacitance
+   With the levels down to 0.75 V, the 10 us full scale at ff_hot came out 3.1 % over
+   the transistors (the same bench). vint jumps from 0.87 to 1.29 V when the hold joins
+   it (frame testbench at ff_hot), and the model shared the charge on the capacitance at
+   the lowest point, 135 fF where the mean over the jump is about 114 fF. The model now
+   takes each side's mean capacitance over its own swing, and the three corners agree
+   within 0.45 % (the same bench's blocks, with the model rerun on them).
+
 OTA outputs on the wrong injection gates
    The first whole-channel run integrated nothing, with vblind trimmed down to 1.85
    V. The channel netlist passed the front end's ports as gn gn gp gp, so each OTA

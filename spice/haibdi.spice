@@ -1,11 +1,17 @@
 * haibdi column readout channel
 
-* The sequencer runs in Icarus through d_cosim. The testbench defines its model:
-* .model haibdi_seq_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/haibdi_seq.vvp"]
-.include "$ROOT/spice/seq_bridge.spice"
+* The testbench includes one definition of the sequencer haibdi_seq_cell: in standard
+* cells (spice/seq_gates.spice) or in Icarus through d_cosim (spice/seq_bridge.spice).
 .include "$ROOT/spice/frontend.spice"
 
 .subckt haibdi vdd vddd vss det_a det_b vref_a vref_b vrst clk rst_n speed out valid
+xcore vdd vddd vss det_a det_b vref_a vref_b vrst vint hold out rst_l pre_l smp_l mode_l park_l haibdi_core
+xseq vddd vss clk rst_n speed rst_l pre_l smp_l mode_l park_l valid haibdi_seq_cell
+.ends haibdi
+
+* Everything but the sequencer, so that a testbench can hold the switches still and
+* reach vint and the hold.
+.subckt haibdi_core vdd vddd vss det_a det_b vref_a vref_b vrst vint hold out rst_l pre_l smp_l mode_l park_l
 
 * front end and integrator
 xfe vdd vss det_a det_b gn gp gn gp vint vref_a vref_b vbn frontend
@@ -14,8 +20,7 @@ xintg vdd vss vint cs vrst rst rstb mode modeb park parkb intg
 xsh vdd vss vint hold vrst smp smpb pre preb sh
 xsf vdd vss hold out vbn sf
 
-* sequencer and switch drivers
-xseq vddd vss clk rst_n speed rst_l pre_l smp_l mode_l park_l valid seq_bridge
+* switch drivers
 xlvl_rst vdd vddd vss rst_l rst rstb lvl
 xlvl_pre vdd vddd vss pre_l pre preb lvl
 xlvl_smp vdd vddd vss smp_l smp smpb lvl
@@ -61,4 +66,4 @@ cw_smp_l smp_l vss 3f
 cw_mode_l mode_l vss 3f
 cw_park_l park_l vss 3f
 
-.ends haibdi
+.ends haibdi_core

@@ -4,9 +4,10 @@
 * compiled sequencer, because the path depends on where the deck runs. For example
 * .model haibdi_seq_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/haibdi_seq.vvp"]
 * Thresholds and levels follow the global parameter vddd, not the vddd port, which
-* carries no current until the gate-level netlist takes the place of the bridges.
+* carries no current here. spice/seq_gates.spice defines the same subcircuit in
+* standard cells, for the benches that count the logic's supply current.
 
-.subckt seq_bridge vddd vss clk rst_n speed rst_sw pre_sw smp_sw mode_sw park_sw valid
+.subckt haibdi_seq_cell vddd vss clk rst_n speed rst_sw pre_sw smp_sw mode_sw park_sw valid
 
 * inputs
 * Equal thresholds leave no unknown band, so a clock edge never passes through x.
@@ -28,4 +29,4 @@ rmode mode_sw_s mode_sw 2k
 rpark park_sw_s park_sw 2k
 rvalid valid_s valid 2k
 
-.ends seq_bridge
+.ends haibdi_seq_cell

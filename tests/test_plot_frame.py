@@ -9,12 +9,13 @@ import plot_frame
 
 
 def wrdata(rows, header=False):
-    lines = [" time            v(out)          time            v(vint)"] if header else []
+    lines = [" time            v(out)          time            v(vint)         time            v(valid)"] if header else []
     lines += [" ".join(f"{value: .8e}" for value in row) for row in rows]
     return "\n".join(lines) + "\n"
 
 
-ROWS = [(step * 1e-6, 2.8 - 0.01 * step, step * 1e-6, 1.85 + 0.01 * step) for step in range(50)]
+ROWS = [(step * 1e-6, 2.8 - 0.01 * step, step * 1e-6, 1.85 + 0.01 * step, step * 1e-6, 1.8 * (step > 20))
+        for step in range(50)]
 
 
 def png_size(path):
@@ -35,7 +36,8 @@ def test_plot_written(tmp_path, header):
 @pytest.mark.parametrize("text", [
     "",
     wrdata([row[:3] for row in ROWS]),
-    wrdata(ROWS[:10] + [(1.0, 2.0, 2.0, 1.0)]),
+    wrdata(ROWS[:10] + [(1.0, 2.0, 2.0, 1.0, 1.0, 0.0)]),
+    wrdata(ROWS[:10] + [(1.0, 2.0, 1.0, 1.0, 2.0, 0.0)]),
     wrdata(ROWS).replace("2.80000000e+00", "2.8x"),
     wrdata(ROWS).replace("2.80000000e+00", "nan"),
     wrdata(ROWS[:1]),

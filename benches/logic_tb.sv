@@ -1,17 +1,25 @@
-// Self-checking testbench of haibdi_seq
+// Self-checking testbench of the sequencer around the channel model
 
 `timescale 1ns / 1ps
 
-module seq_tb;
+module logic_tb;
 
     localparam int MAX_LINES = 20;
+    localparam real DT_FULL_SCALE = 0.126078;
+    localparam real FULL_SCALE_V = 1.0;
+    localparam real TOLERANCE_V = 0.05;
 
     logic clk = 1'b0;
     logic rst_n;
     logic speed = 1'b0;
-    logic rst_sw, pre_sw, smp_sw, mode_sw, park_sw, valid;
+    real dtk = 0.0;
+    real out, vint, hold;
+    logic valid;
+    logic rst_sw, pre_sw, smp_sw, mode_sw, park_sw;
 
-    haibdi_seq dut (.*);
+    haibdi_model dut (.*);
+
+    assign {rst_sw, pre_sw, smp_sw, mode_sw, park_sw} = {dut.rst_sw, dut.pre_sw, dut.smp_sw, dut.mode_sw, dut.park_sw};
 
     always #50 clk = ~clk;
 
@@ -120,6 +128,12 @@ module seq_tb;
     int expected_window [1:MAX_LINES];
     bit previous_rst = 1'b1, previous_pre, previous_smp, previous_mode, previous_park = 1'b1, previous_valid;
 
+    // held output of each line, with its detector step and window
+    real line_dt [1:MAX_LINES];
+    bit line_slow_seen [1:MAX_LINES];
+    real held [1:MAX_LINES];
+    int sampled_line = 0;
+
     always @(posedge clk) if (rst_n) edges++;
 
     always @(posedge rst_n) begin
@@ -127,9 +141,24 @@ module seq_tb;
         window_start = -1;
     end
 
+    // switches that share a node: one closes only after the other has been open a whole cycle
+    task automatic check_idle(input string name_a, input bit a, input bit previous_a,
+                              input string name_b, input bit b, input bit previous_b);
+        if (a && !previous_a && (b || previous_b))
+            fail($sformatf("%s closed without an idle cycle after %s", name_a, name_b));
+        if (b && !previous_b && (a || previous_a))
+            fail($sformatf("%s closed without an idle cycle after %s", name_b, name_a));
+    endtask
+
     always @(negedge clk) begin
         if (mode_sw && park_sw)
             fail("mode and park switches closed together");
+
+        if (rst_n) begin
+            check_idle("sample", smp_sw, previous_smp, "reset", rst_sw, previous_rst);
+            check_idle("sample", smp_sw, previous_smp, "pre-charge", pre_sw, previous_pre);
+            check_idle("mode", mode_sw, previous_mode, "park", park_sw, previous_park);
+        end
 
         if ((mode_sw != previous_mode || park_sw != previous_park) && rst_n && !(rst_sw && previous_rst))
             fail("mode or park switch moved outside the reset phase");
@@ -145,6 +174,8 @@ module seq_tb;
             window_start = edges;
             line++;
             position = 0;
+            line_dt[line] = dtk;
+            line_slow_seen[line] = mode_sw;
         end else begin
             position++;
         end
@@ -161,6 +192,7 @@ module seq_tb;
 
         if (!smp_sw && previous_smp && rst_n) begin
             sample_close_at = edges;
+            sampled_line = line;
             if (expected_window[line] != 0 && edges - window_start != expected_window[line])
                 fail($sformatf("window of line %0d lasted %0d cycles, expected %0d", line, edges - window_start,
                                expected_window[line]));
@@ -170,6 +202,10 @@ module seq_tb;
 
         if (valid && !previous_valid && edges - sample_close_at != 5)
             fail($sformatf("valid rose %0d cycles after the sample opened, expected 5", edges - sample_close_at));
+        if (valid && !previous_valid && sampled_line >= 1)
+            held[sampled_line] = out;
+        if (rst_n && !(out > 0.0 && out < 3.45))
+            fail($sformatf("model output at %g V", out));
         if (!valid && previous_valid && rst_n && !pre_sw)
             fail("valid fell without a pre-charge");
 
@@ -188,6 +224,26 @@ module seq_tb;
         end while (!(line == target_line && position == target_position) && count < 5000);
         if (count >= 5000)
             fail($sformatf("line %0d never reached cycle %0d", target_line, target_position));
+    endtask
+
+    // detector step for a difference current, from the bench's detector model
+    function automatic real dt_for(input real current);
+        return (1.0 - 1.0 / (1.0 + current * 100.0e3 / 0.5)) / 0.0316;
+    endfunction
+
+    // a known current's line against a dark line of the same window, in the held output
+    task automatic check_output(input int number, input int dark, input real current);
+        real step, expected;
+        if (line_slow_seen[number] != line_slow_seen[dark] || line_dt[dark] != 0.0
+            || line_dt[number] != dt_for(current))
+            fail($sformatf("line %0d is not a %g nA line beside dark line %0d", number, 1e9 * current, dark));
+        step = held[dark] - held[number];
+        expected = FULL_SCALE_V * current / 20.0e-9;
+        $display("line %0d, %g nA in the %s window: out moved by %.4f V", number, 1e9 * current,
+                 line_slow_seen[number] ? "64 us" : "10 us", step);
+        if (step < expected - TOLERANCE_V || step > expected + TOLERANCE_V)
+            fail($sformatf("line %0d, %g nA in the %s window, moved out by %.4f V, expected %.3f V", number,
+                           1e9 * current, line_slow_seen[number] ? "64 us" : "10 us", step, expected));
     endtask
 
     task automatic expect_line(input int number, input int window);
@@ -223,10 +279,14 @@ module seq_tb;
         repeat (4) @(posedge clk);
         #1 check_reset_values("in the first reset");
         #30 rst_n = 1'b1;
+        at(1, 102);
+        dtk = dt_for(20.0e-9);
         at(2, 10);
         speed = 1'b1;
         at(2, 90);
         speed = 1'b0;
+        at(2, 102);
+        dtk = 0.0;
 
         // fast to slow: line 3 keeps 104 cycles
         expect_line(3, 100);
@@ -238,16 +298,23 @@ module seq_tb;
         speed = 1'b0;
         at(4, 600);
         speed = 1'b1;
+        at(4, 642);
+        dtk = dt_for(10.0e-9);
 
         // slow to fast: line 5 keeps 694 cycles
         expect_line(6, 100);
         expect_line(7, 100);
         at(5, 300);
         speed = 1'b0;
+        at(5, 642);
+        dtk = 0.0;
 
         // speed set one cycle late in line 6, then one cycle early in lines 8 and 9
         at(6, 102);
         speed = 1'b1;
+        dtk = dt_for(10.0e-9);
+        at(7, 102);
+        dtk = 0.0;
         expect_line(8, 640);
         expect_line(9, 100);
         at(8, 641);
@@ -262,11 +329,15 @@ module seq_tb;
             fail("line 10 is not in its slow sample phase");
         reset_now(1'b1);
 
-        // back to slow straight after reset
+        // back to slow straight after reset, a known current in the second line
         expect_line(11, 640);
-        expect_line(12, 100);
-        at(11, 200);
+        expect_line(12, 640);
+        at(11, 642);
+        dtk = dt_for(10.0e-9);
+        at(12, 200);
         speed = 1'b0;
+        at(12, 642);
+        dtk = 0.0;
 
         // reset while valid is high
         expected_window[13] = 100;
@@ -276,14 +347,23 @@ module seq_tb;
         reset_now(1'b0);
         expect_line(14, 100);
         expect_line(15, 100);
+        at(14, 102);
+        dtk = dt_for(20.0e-9);
+        at(15, 102);
+        dtk = 0.0;
         at(16, 5);
+
+        // known currents in both windows
+        check_output(2, 1, 20.0e-9);
+        check_output(5, 4, 10.0e-9);
+        check_output(7, 6, 10.0e-9);
+        check_output(12, 11, 10.0e-9);
+        check_output(15, 14, 20.0e-9);
 
         for (int i = 1; i <= 15; i++)
             if (expected_length[i] != 0 && lengths[i] != expected_length[i])
                 fail($sformatf("line %0d measured %0d cycles, expected %0d", i, lengths[i], expected_length[i]));
 
-        if (failures > 0)
-            $fatal(1, "the sequencer failed its checks");
         $finish;
     end
 

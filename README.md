@@ -52,11 +52,12 @@ into the held sample.
 ## Results
 
 These are the rows of the specification and the project's own rows, from `signoff run
-signoff/haibdi.toml` on the design of commit 870e803 (20 December 2026), with the drawn
+signoff/haibdi.toml` on the design of commit COMMIT_A (21 December 2026), with the drawn
 core (ota_n, ota_p, inj, cint) simulated from its extraction (capacitance only) and the
 other cells from their schematics. A row is held at tt, ss_cold and ff_hot unless the
 table says tt only. The verdict of that run is SIGNOFF OPEN: every failing item stands in
-signoff/pending.
+signoff/pending. doc/datasheet.rst carries the same rows, generated from the run's
+values.
 
 | Row | Limit | tt | Worst corner | Source | Status |
 |---|---|---|---|---|---|
@@ -66,23 +67,31 @@ signoff/pending.
 | injection_efficiency | at least 0.99 | 1.0005 | 0.9984 ff_hot | extracted core, injection | met |
 | offset_sigma_active (tt, 30 samples) | at most 3 mV | 1.40 mV | | extracted core, offset | met |
 | offset_sigma_blind (tt, 30 samples) | at most 3 mV | 0.66 mV | | extracted core, offset | met |
-| noise | at most 0.5 pA/rtHz | 0.371 | 0.379 ff_hot | extracted core, noise (.noise estimate, signoff sim on 246635c) | met |
+| noise | at most 0.5 pA/rtHz | 0.371 | 0.379 ff_hot | extracted core, noise (.noise estimate) | met |
 | inl_fast | at most 0.5 % FS | 0.34 % | 0.83 % ff_hot | extracted core, linearity | missed at ff_hot |
 | inl_slow | at most 0.5 % FS | 0.11 % | 0.31 % ss_cold | extracted core, linearity | met |
 | full_scale_mismatch | at most 2 % | 1.22 % | 3.90 % ff_hot | extracted core, linearity | missed at ff_hot |
 | phase_margin_active | at least 60 deg | 75.7 deg | 69.7 deg ff_hot | extracted core, stability | met |
 | phase_margin_blind | at least 60 deg | 71.1 deg | 63.7 deg ff_hot | extracted core, stability | met |
 | startup (1 us and 1 ms ramps) | at most 50 us | 2.7 us | 4.2 us ss_cold | extracted core, startup | met |
-| model_agreement | at most 2 % | | | model not built | pending |
-| logic_bench, logic_reset | 0 | | | logic bench not built | pending |
-| setup and hold slack, slow and fast | at least 0 ns | | | flow not built | pending |
-| route_violations | 0 | | | flow not built | pending |
+| model_agreement | at most 2 % | 0.45 % | 0.45 % tt | model against extracted core, model | met |
+| logic_bench (tt only) | 0 failures | 0 | | RTL and model in Icarus, logic | met |
+| logic_reset (tt only) | 0 unknown outputs | 0 | | RTL and model in Icarus, logic | met |
+| setup_slack_slow, setup_slack_fast (tt only) | at least 0 ns | 77.7 ns, 79.2 ns | | OpenROAD flow, flow | met |
+| hold_slack_slow, hold_slack_fast (tt only) | at least 0 ns | 0.62 ns, 0.26 ns | | OpenROAD flow, flow | met |
+| route_violations (tt only) | 0 | 0 | | OpenROAD flow, flow | met |
 | offset_sigma_active_stretch (stretch) | at most 1.5 mV | 1.40 mV | | extracted core, offset | met |
 | offset_sigma_blind_stretch (stretch) | at most 1.5 mV | 0.66 mV | | extracted core, offset | met |
-| noise_stretch (stretch) | at most 0.3 pA/rtHz | 0.371 | 0.379 ff_hot | extracted core, noise (signoff sim on 246635c) | missed |
+| noise_stretch (stretch) | at most 0.3 pA/rtHz | 0.371 | 0.379 ff_hot | extracted core, noise | missed |
 | overrange_hot_recovery (project) | at most 0.1 % FS | 0.19 % | 2.05 % ss_cold | extracted core, overrange | missed |
 | overrange_cold_recovery (project) | at most 0.1 % FS | 0.20 % | 0.57 % ss_cold | extracted core, overrange | missed |
 | clamp_leakage (project) | at most 10 pA | 2.4 pA | 2.4 pA | extracted core, clamp | met |
+
+The model bench sets the real-number model's parameters from block simulations at each
+corner and runs model and transistors on the same lines; its full-scale error is 0.45 %
+at tt, 0.34 % at ss_cold and 0.39 % at ff_hot (the worse window each time). The flow
+times the sequencer at the kit's ss, -40 C, 1.60 V and ff, 100 C, 1.95 V views with a 5 %
+derate. The kit has no fast view at 1.98 V, the channel's fast logic supply.
 
 The drawn cells carry one locked row each in their own configuration, which also runs
 Magic's and KLayout's DRC and an LVS match (``signoff run signoff/CELL.toml`` on 870e803,
@@ -97,7 +106,11 @@ every one with zero DRC errors and an LVS match):
 
 The supply figure counts vdd and vddd over one line of the frame testbench. The
 sequencer runs in Icarus through d_cosim there and draws nothing, so the figure covers
-the analog blocks and the level shifters only. The noise testbench also splits the
+the analog blocks and the level shifters only. `make frame-gates` runs the same
+testbench with the sequencer as the kit's 1.8 V cells, extracted from their layouts, so
+that vddd carries the logic's real current; that run was stopped unfinished after 80
+minutes a corner, against about 5 minutes with d_cosim, so it is not part of CI and the
+row stays listed in signoff/pending. The noise testbench also splits the
 input-referred noise by cell. The rows' behaviour at the crossings of the specification's
 ranges, which CI does not run, is recorded in doc/crossings.rst.
 
@@ -109,24 +122,35 @@ in doc/design_review.rst.
 
 The project needs `signoff`, the sign-off command installed on this machine. Only
 SIGNOFF PASS, its last line, counts as signed off. It also uses ngspice 45 with
-XSPICE d_cosim, Icarus Verilog, xschem, Magic, netgen and KLayout, the SKY130 kit under
-`$PDK_ROOT`, and Python 3 with pytest and matplotlib, which the make targets install with
-pip.
+XSPICE d_cosim, Icarus Verilog, Yosys, xschem, Magic, netgen and KLayout, the kit's
+stock OpenROAD flow under `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT`, and Python 3
+with pytest and matplotlib, which the make targets install with pip.
 
 ```
-make frame       # the frame testbench at tt, and doc/frame_tt.png of out and vint
-make check       # what CI runs: build, tests, signoff run on each configuration, pending list
-make crossings   # each block's shortest bench and the linearity at the crossings (not in CI)
-make layout-png  # doc/layout.png of the drawn core, with KLayout's Python module
+make check        # what CI runs: build, tests, signoff run on each configuration, pending list
+make frame        # the frame testbench at tt, and doc/frame_tt.png of out and vint
+make logic        # the sequencer's testbench around the model and the reset test, in Icarus
+make flow         # the stock OpenROAD flow on the sequencer, slow and fast corners
+make records      # the model's transfer curve and a frame of 480 lines (not in CI)
+make datasheet    # doc/datasheet_rows.rst and the noise and loop-gain plots from a signoff run
+make model-params # model/typical.args from the model bench at tt, for the logic bench
+make crossings    # each block's shortest bench and the linearity at the crossings (not in CI)
+make layout-png   # doc/layout.png of the drawn core, with KLayout's Python module
 ```
 
 `make layouts` runs the four Magic scripts under layout/ into build/layout/.
 `make overrange` runs the overrange testbench at tt: a dark line after a line at twice
-full scale, hot and then cold. `make test` runs the Python tests and the sequencer's
-Icarus testbench alone. The planted faults are patches under tests/faults/, applied to a
-copy of the project by the fault check of signoff/haibdi.toml (a bias resistor's length,
-caught by the noise row) and of signoff/cint.toml (a vint track drawn too long, caught by
-the ratio row).
+full scale, hot and then cold. `make test` runs the Python tests.
+
+The planted faults are patches under tests/faults/, applied to a copy of the project by
+the fault checks of signoff/haibdi.toml and signoff/cint.toml:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| bias_resistor_length | the bias resistor drawn 10.77 um long instead of 107.7 um | noise |
+| mode_park_crossed | the mode and park drivers crossed at the integrator, which moves the model's window capacitance | full_scale_typical |
+| sample_one_cycle_early | the sample switch closes on the edge where the pre-charge opens | logic_bench |
+| cint_full_length_vint | a vint track in cint drawn too long (layout; DRC and LVS pass) | ratio_error (cint) |
 
 ![out and vint over a few lines at tt](doc/frame_tt.png)
 
@@ -149,11 +173,13 @@ each run (870e803).
 |---|---|
 | cells/ | leaf cells as xschem schematics, netlisted into build/ by make |
 | layout/ | one Magic script for each drawn cell, run by make into build/layout/ |
-| spice/ | the channel (`haibdi`), its front end, and the sequencer's d_cosim bridge |
+| spice/ | the channel (`haibdi`), its front end, and the sequencer as d_cosim or as standard cells |
 | rtl/ | the sequencer in SystemVerilog |
-| benches/ | ngspice testbenches, one per figure group, and the drawn cells' block benches |
+| model/ | the channel's real-number model and its typical parameters |
+| flow/ | the OpenROAD flow script, configuration and constraints for the sequencer |
+| benches/ | ngspice testbenches, one per figure group, the drawn cells' block benches, and the Icarus testbenches of the model and the logic |
 | scripts/ | Python that turns testbench output into figures, and the plots |
-| tests/ | pytest tests, the sequencer's Icarus testbench, tests/cases/ and tests/faults/ |
+| tests/ | pytest tests, tests/cases/ and tests/faults/ |
 | signoff/ | the locked limits, the configurations and the pending list |
 | crossings/ | the configuration of the crossings, run by `make crossings` outside CI |
-| doc/ | design review, design failures, crossings and plots |
+| doc/ | datasheet, design review, design failures, crossings, model records and plots |
