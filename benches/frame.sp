@@ -1,7 +1,8 @@
 * frame: whole channel, dark and full-scale lines in both windows, with a speed change
 
 .include "$ROOT/spice/haibdi.spice"
-.include "$ROOT/spice/seq_gates.spice"
+.include "$ROOT/spice/seq_bridge.spice"
+.model haibdi_seq_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/haibdi_seq.vvp"]
 
 .include "$ROOT/benches/channel_bench.spice"
 

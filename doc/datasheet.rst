@@ -154,14 +154,21 @@ figure at tt, the worst of the three corners (tt at 3.3 V and 27 C, ss_cold at 3
 -20 C with high resistors and capacitors, ff_hot at 3.45 V and 85 C with low ones), the
 source and the run that made it. "Extracted core" means that ota_n, ota_p, inj and cint
 were simulated from their extracted layout (capacitance only) and the other cells from
-their schematics. The supply current includes the sequencer as the kit's 1.8 V cells at
-transistor level. Noise is an estimate from ``.noise`` with the channel integrating,
-because ngspice has no periodic noise analysis.
+their schematics. The supply current counts vdd and vddd over one line of the frame
+testbench, where the sequencer runs in Icarus and draws nothing, so the logic's own
+current on vddd is left out. Noise is an estimate from ``.noise`` with the
+channel integrating, because ngspice has no periodic noise analysis.
 
 .. include:: datasheet_rows.rst
 
 Rows that are not met are listed with their attempts in ``doc/failures.rst`` and stay
-in ``signoff/pending``.
+in ``signoff/pending``. The 10 us window is the harder one at the cap-low corner. Before
+the hold joins, ``vint`` integrates on CF alone and falls to about 0.85 V at full scale,
+where the capacitance on ``vint`` rises as the injection cascodes leave saturation (from
+101 fF at 1.35 V to 152 fF at 0.80 V in the model bench's tables at ff_hot, signoff run
+on fb59d7b). The 10 us window is compressed there, so its INL and the mismatch between
+the windows are missed at ff_hot. The model reproduces both windows' full scale there
+within 0.4 %.
 
 Curves
 ------

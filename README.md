@@ -52,12 +52,13 @@ into the held sample.
 ## Results
 
 These are the rows of the specification and the project's own rows, from `signoff run
-signoff/haibdi.toml` on the design of commit COMMIT_A (21 December 2026), with the drawn
+signoff/haibdi.toml` on the design of commit fb59d7b (21 December 2026), with the drawn
 core (ota_n, ota_p, inj, cint) simulated from its extraction (capacitance only) and the
 other cells from their schematics. A row is held at tt, ss_cold and ff_hot unless the
 table says tt only. The verdict of that run is SIGNOFF OPEN: every failing item stands in
-signoff/pending. doc/datasheet.rst carries the same rows, generated from the run's
-values.
+signoff/pending. That commit's frame testbench names the gate-level sequencer by
+mistake; the run used the d_cosim one, which the next commit restores. doc/datasheet.rst
+carries the same rows, generated from the run's values.
 
 | Row | Limit | tt | Worst corner | Source | Status |
 |---|---|---|---|---|---|
