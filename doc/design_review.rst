@@ -109,7 +109,9 @@ that of commit 870e803, where the drawn core is simulated from its extraction.
        their layouts, and ``make frame-gates`` runs the frame testbench on it. That run
        was stopped unfinished after 80 minutes a corner, so CI keeps d_cosim and the
        README's supply figure says that it leaves the logic out.
-     - ``make frame-gates`` at tt, ss_cold and ff_hot, stopped unfinished.
+     - signoff sim of the frame testbench on spice/seq_gates.spice (what ``make
+       frame-gates`` runs) at tt, ss_cold and ff_hot, stopped unfinished after 80
+       minutes.
      - open, listed in signoff/pending (supply_logic)
    * - 10
      - The efficiency as drain current over detector current is 1 at DC whatever the

@@ -75,6 +75,21 @@ inj vint_capacitance (block row, limit 8 fF)
 Fixed
 -----
 
+Gate-level sequencer skipping states
+   The sequencer as the kit's 1.8 V cells, simulated alone against the RTL in Icarus on
+   the same inputs (one-off decks, not kept), skipped counter states. With ngspice's
+   default trtol of 7 the first step after a clock edge can jump over a flip-flop's
+   switching. spice/seq_gates.spice sets trtol to 1, the value ngspice takes by itself
+   when d_cosim is in the deck, and KLU for the cells' 8000 equations.
+
+Frame testbench on the gate-level sequencer
+   With the sequencer as extracted standard cells, the frame testbench ran over 80
+   minutes a corner at tt, ss_cold and ff_hot and was stopped unfinished (signoff sim
+   of the frame testbench on spice/seq_gates.spice, the run that ``make frame-gates``
+   makes), against about 5 minutes with d_cosim. CI keeps d_cosim,
+   so the supply row leaves the logic's current out, and the case stays listed in
+   signoff/pending (supply_logic).
+
 Model capacitance table too coarse at the bottom
    The first cut of the channel model took its tables at six levels from 0.85 to 2.05
    V and gave a 10 us INL of 1.1 % FS at tt against 0.34 % on the transistors (the

@@ -158,15 +158,20 @@ the fault checks of signoff/haibdi.toml and signoff/cint.toml:
 ## Configuration times
 
 Each configuration's `signoff run` on 8 cores on this machine, one ngspice thread for
-each run (870e803).
+each run. The haibdi figures come from `.ci/run` in a fresh clone of 384c72d with an
+empty HOME, which took 25.6 minutes in all; the cells' from their own runs on fb59d7b.
 
 | Configuration | Time |
 |---|---|
-| haibdi (every row at three corners, the extracted core, one fault) | 12.7 min |
-| ota_n | 21 s |
-| ota_p | 24 s |
-| inj | 9 s |
-| cint (with its fault) | 14 s |
+| haibdi, rows (every row at three corners, the extracted core, model, logic and flow) | 20.1 min |
+| haibdi, its three faults | 4.1 min |
+| ota_n | 19 s |
+| ota_p | 21 s |
+| inj | 10 s |
+| cint (with its fault) | 15 s |
+
+The longest benches are the linearity testbench and the model bench, 15 and 9 minutes
+a corner in that CI run, where every corner and bench shares the 8 cores.
 
 ## Layout of the project
 
