@@ -99,7 +99,8 @@ def transistor_points(log_path):
 
 def transfer(params_path, result_path, plot_path, linearity_log=None, label="model"):
     held = run_lines(read_params(params_path), transfer_lines())
-    report = [f"# transfer curve of the channel model, {LEVELS} levels in each window ({label})"]
+    report = [f"# transfer curve of the channel model, {LEVELS} levels in each window ({label})",
+              "# written by scripts/model_records.py (make records)"]
     curves = {}
     for window, slow in (("fast", False), ("slow", True)):
         currents, outputs = window_curve(held, slow)
@@ -179,6 +180,7 @@ def frame(params_path, result_path, plot_path, label="model"):
     frame_us = sum(69.4 if slow else 10.4 for slow, _ in lines)
     report = [f"# a frame of {FRAME_LINES} lines on the channel model, speed change at line "
               f"{SPEED_CHANGE_LINE} ({label})",
+              "# written by scripts/model_records.py (make records)",
               f"lines held: {len(held)} of {FRAME_LINES}",
               f"frame time: {frame_us / 1000:.3f} ms",
               f"largest error against the window's end-point line: {worst:.3f} % FS"]
