@@ -27,7 +27,7 @@ cclk clk 0 20f
 crstn rst_n 0 20f
 cspeed speed 0 20f
 
-xseq vddd 0 clk rst_n speed rst_sw pre_sw smp_sw mode_sw park_sw valid seq_bridge
+xseq vddd 0 clk rst_n speed rst_sw pre_sw smp_sw mode_sw park_sw valid haibdi_seq_cell
 cvalid valid 0 50f
 
 * switch drivers, each loaded by its switch and wiring
