@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := $(BUILD)/signoff
 
 .PHONY: all layouts netlists crossings layout-png setup test logic flow model-params records datasheet signoff check frame frame-gates overrange clean
-all: netlists layouts $(BUILD)/haibdi_seq.vvp
+all: netlists layouts $(BUILD)/haibdi_seq.vvp $(BUILD)/haibdi_seq_gates.spice
 
 netlists: $(NETLISTS)
 
@@ -93,7 +93,8 @@ frame: setup all
 	  doc/frame_tt.png "frame testbench at tt: 10 us lines, then 64 us lines (make frame on $(shell git describe --always --dirty))"
 
 # The sequencer as the kit's 1.8 V cells, extracted from their layouts, for the frame
-# testbench with its logic at transistor level. Too slow for CI (see the README).
+# bench's first line with its logic at transistor level (benches/frame_supply.sp), and
+# for make frame-gates, the whole frame on it, which is too slow for CI (see the README).
 SC_LIB := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd
 $(BUILD)/haibdi_seq_gates.json: rtl/haibdi_seq.sv scripts/synth_seq.tcl | $(BUILD)
 	LIBERTY=$(SC_LIB)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib NETLIST=$@ \

@@ -17,8 +17,8 @@ rrst vrst_meas vrst 1k
 vrst_meas vrst_src vrst_meas 0
 vrst vrst_src 0 2.05
 
-* 10 MHz clock and logic inputs with real edges and source resistance
-vclk clk_src 0 pulse(0 {vddd} 50n 1n 1n 49n 100n)
+* 10 MHz clock from t_clock, and logic inputs with real edges and source resistance
+vclk clk_src 0 pulse(0 {vddd} {t_clock + 50n} 1n 1n 49n 100n)
 rclk clk_src clk 1k
 vrst_n rst_n_src 0 pwl(0 0 {t_release} 0 {t_release + 1n} {vddd})
 rrst_n rst_n_src rst_n 1k
@@ -38,6 +38,8 @@ btrim 0 trim i = (time < {t_null}) ? 1.0 * i(vrst_meas) : 0
 ctrim trim 0 10p
 
 .param t_release = 20u t_null = 19u
+* A deck that sets t_clock after this file holds the clock still until then.
+.param t_clock = 0
 * first window opens three clock edges after the release
 .param t0 = {t_release + 250n}
 .csparam t0 = {t0}

@@ -18,7 +18,7 @@ vdt dtk 0 pwl(0 0 {t0 + 20.65u} 0 {t0 + 20.67u} {dt_fs} {t0 + 31.05u} {dt_fs} {t
 
 .control
 set num_threads=1
-save v(out) v(xdut.vint) v(xdut.hold) v(valid) i(vvdd) i(vvddd) v(trim)
+save v(out) v(xdut.vint) v(xdut.hold) v(valid) i(vvdd) i(vvddd) v(trim) v(xdut.rst_l) v(xdut.pre_l) v(xdut.smp_l)
 tran 50n $&t_stop uic
 let t_15p9 = t0 + 15.9u
 let t_26p3 = t0 + 26.3u
@@ -48,9 +48,23 @@ meas tran vint_min_after_join_slow min v(xdut.vint) from = $&t_139p2 to = $&t_16
 meas tran trim_v find v(trim) at = $&t0
 let trim_mv = 1000 * trim_v
 let isup = -(i(vvdd) + i(vvddd))
-meas tran supply_a avg isup from = $&t_10p4 to = $&t_20p8
+* over the first line, as benches/frame_supply.sp measures it on the sequencer's cells,
+* and over the second
+meas tran supply_a avg isup from = $&t0 to = $&t_10p4
+meas tran supply_second_a avg isup from = $&t_10p4 to = $&t_20p8
 let supply_ua = supply_a * 1e6
-print full_scale_fast_v full_scale_slow_v supply_ua trim_mv
+let supply_second_ua = supply_second_a * 1e6
+print full_scale_fast_v full_scale_slow_v supply_ua supply_second_ua trim_mv
+* the first line's switch edges, as benches/frame_supply.sp measures them, from two
+* cycles before the line (the bridges raise the reset switch at the start)
+let t_edges = t0 - 200n
+meas tran edge_rst_open when v(xdut.rst_l) = 0.9 fall = 1 td = $&t_edges
+meas tran edge_pre_close when v(xdut.pre_l) = 0.9 rise = 1 td = $&t_edges
+meas tran edge_pre_open when v(xdut.pre_l) = 0.9 fall = 1 td = $&t_edges
+meas tran edge_smp_close when v(xdut.smp_l) = 0.9 rise = 1 td = $&t_edges
+meas tran edge_smp_open when v(xdut.smp_l) = 0.9 fall = 1 td = $&t_edges
+meas tran edge_rst_close when v(xdut.rst_l) = 0.9 rise = 1 td = $&t_edges
+meas tran edge_valid_rise when v(valid) = 0.9 rise = 1 td = $&t_edges
 * waveforms for the frame plot (make frame)
 wrdata frame_wave.txt v(out) v(xdut.vint) v(valid)
 .endc

@@ -8,6 +8,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from ngspice_run import BenchError, compose, read_measures, run_ngspice
+
 DT_FULL_SCALE = 0.126078
 T_RELEASE_NS = 20000.0
 T_FIRST_WINDOW_NS = T_RELEASE_NS + 250.0
@@ -25,10 +27,6 @@ FULL_SCALE_LINES = {"fast": (1, 2), "slow": (3, 4)}
 
 BLOCK_COLUMNS = ["level", "i_dark", "i_active", "i_blind", "det_a", "det_b", "out", "c_vint_fast",
                  "c_vint_slow", "c_hold", "c_joined_fast", "c_joined_slow"]
-
-
-class BenchError(Exception):
-    pass
 
 
 # line schedule
@@ -99,36 +97,7 @@ def channel_sources(event_list):
     return "\n".join(lines) + "\n"
 
 
-# simulations
-
-def compose(deck, header, netlist, root):
-    """A signoff-style run deck: title, the corner's header and cells, then the bench body."""
-    text = Path(deck).read_text()
-    title, _, body = text.partition("\n")
-    kept = []
-    for line in body.splitlines():
-        # the corner's netlist already holds every cell that build/ would give
-        if re.match(r"\s*\.include\s+\"?\$ROOT/build/\w+\.spice", line, re.IGNORECASE):
-            continue
-        kept.append(line.replace("$ROOT", str(root)))
-    return "\n".join([title, f'.include "{header}"', f'.include "{netlist}"'] + kept) + "\n"
-
-
-def run_ngspice(deck_text, folder, name, root):
-    deck = Path(folder) / f"{name}.sp"
-    log = Path(folder) / f"{name}.log"
-    deck.write_text(deck_text)
-    # the channel's netlists include their neighbours from $ROOT
-    environment = dict(os.environ, ROOT=str(root))
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                            env=environment)
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice failed on {name} (exit {result.returncode}), see {log}")
-    for line in (result.stdout + result.stderr).splitlines():
-        if re.search(r"^\s*error|simulation\(s\) aborted|measure .* failed", line, re.IGNORECASE):
-            raise BenchError(f"ngspice reported '{line.strip()}' on {name}")
-    return result.stdout
+# simulations: compose, run_ngspice (scripts/ngspice_run.py)
 
 
 # readers
@@ -173,18 +142,6 @@ def read_steps(path):
     if [int(index) for index, _ in rows] != list(range(2 * STEP_LEVELS)):
         raise BenchError(f"{path} does not hold {2 * STEP_LEVELS} sample steps")
     return steps[:STEP_LEVELS], steps[STEP_LEVELS:]
-
-
-def read_measures(log_text, names):
-    found = {}
-    for line in log_text.splitlines():
-        match = re.match(r"\s*(\w+)\s*=\s*(\S+)", line)
-        if match and match.group(1) in names:
-            found[match.group(1)] = float(match.group(2))
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise BenchError(f"missing measures {missing}")
-    return found
 
 
 # parameters

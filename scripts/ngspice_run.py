@@ -1,0 +1,63 @@
+"""Run decks as signoff does, for the command benches: the corner's header and cells, then the body."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+
+class BenchError(Exception):
+    pass
+
+
+def compose(deck, header, netlist, root):
+    """A signoff-style run deck: title, the corner's header and cells, then the bench body."""
+    text = Path(deck).read_text()
+    title, _, body = text.partition("\n")
+    kept = []
+    for line in body.splitlines():
+        # the corner's netlist already holds every cell that build/ would give
+        if re.match(r"\s*\.include\s+\"?\$ROOT/build/\w+\.spice", line, re.IGNORECASE):
+            continue
+        kept.append(line.replace("$ROOT", str(root)))
+    return "\n".join([title, f'.include "{header}"', f'.include "{netlist}"'] + kept) + "\n"
+
+
+def start_ngspice(deck_text, folder, name, root):
+    """Start one single-threaded ngspice run on its own deck and log in folder."""
+    deck = Path(folder) / f"{name}.sp"
+    deck.write_text(deck_text)
+    # the channel's netlists include their neighbours from $ROOT
+    environment = dict(os.environ, ROOT=str(root))
+    process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=subprocess.PIPE,
+                               stderr=subprocess.STDOUT, text=True, env=environment)
+    return name, Path(folder) / f"{name}.log", process
+
+
+def finish_ngspice(run):
+    """Wait for a run; its output, or BenchError if it failed or reported an error."""
+    name, log, process = run
+    output, _ = process.communicate()
+    log.write_text(output)
+    if process.returncode != 0:
+        raise BenchError(f"ngspice failed on {name} (exit {process.returncode}), see {log}")
+    for line in output.splitlines():
+        if re.search(r"^\s*error|simulation\(s\) aborted|measure .* failed", line, re.IGNORECASE):
+            raise BenchError(f"ngspice reported '{line.strip()}' on {name}")
+    return output
+
+
+def run_ngspice(deck_text, folder, name, root):
+    return finish_ngspice(start_ngspice(deck_text, folder, name, root))
+
+
+def read_measures(log_text, names):
+    found = {}
+    for line in log_text.splitlines():
+        match = re.match(r"\s*(\w+)\s*=\s*(\S+)", line)
+        if match and match.group(1) in names:
+            found[match.group(1)] = float(match.group(2))
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"missing measures {missing}")
+    return found
