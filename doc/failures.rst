@@ -86,9 +86,24 @@ Frame testbench on the gate-level sequencer
    With the sequencer as extracted standard cells, the frame testbench ran over 80
    minutes a corner at tt, ss_cold and ff_hot and was stopped unfinished (signoff sim
    of the frame testbench on spice/seq_gates.spice, the run that ``make frame-gates``
-   makes), against about 5 minutes with d_cosim. CI keeps d_cosim,
-   so the supply row leaves the logic's current out, and the case stays listed in
-   signoff/pending (supply_logic).
+   makes), against about 5 minutes with d_cosim. Scratch decks of the first 5 us at tt
+   (signoff sim on b71ada3, not kept) show why: the cells add 6563 of the deck's
+   7872 equations, because each of their 1222 transistors carries the kit's body
+   resistor network, a Newton iteration costs 13 ms against 1.1 ms on d_cosim, and the
+   clocked cells take 156 s against 5 s. Fix: the frame bench (scripts/frame_bench.py)
+   runs the frame testbench on d_cosim and, beside it, benches/frame_supply.sp, the same
+   channel on the cells from two cycles before the release to the end of the first line,
+   which gives the supply row with the logic's own current on vddd. The bench fails when
+   the two sequencers switch the first line's switches more than 20 ns apart. ``make
+   frame-gates`` still runs the whole frame on the cells, outside CI.
+
+Looser tolerances on the gate-level sequencer
+   To shorten the cells' run, scratch decks of the first 6.5 us of a line at tt with
+   trtol 3 or 7, reltol 3e-3 or chgtol 1e-13 ran 25 to 45 % faster than with trtol 1
+   alone, but none of them closed the pre-charge switch: the counter lost states
+   (signoff sim of each deck, run side by side, not kept). benches/frame_supply.sp keeps
+   trtol 1 and ngspice's default tolerances, and the frame bench compares its switch
+   edges with the d_cosim run's.
 
 Model capacitance table too coarse at the bottom
    The first cut of the channel model took its tables at six levels from 0.85 to 2.05

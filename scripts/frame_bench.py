@@ -1,19 +1,23 @@
 #!/usr/bin/env python3
-"""Frame bench: the frame testbench on d_cosim, and the first line with the sequencer's cells.
+"""Frame bench: the frame testbench on d_cosim, and at tt the first line with the sequencer's cells.
 
 benches/frame.sp runs the whole frame with the sequencer in Icarus: both windows, the speed
-change, the full scale. benches/frame_supply.sp runs the same channel with the sequencer as
-the kit's 1.8 V cells at transistor level to the end of the first line, and gives the supply
-current of both rails with the logic's own current on vddd. The two runs start together,
-each ngspice on one thread, and the bench checks that both sequencers switched the first
-line's switches on the same clock edges.
+change, the full scale. At tt, where the specification states the supply current,
+benches/frame_supply.sp runs the same channel with the sequencer as the kit's 1.8 V cells
+at transistor level to the end of the first line, and gives the supply current of both
+rails with the logic's own current on vddd. The cells take about 10 minutes for that line
+at tt and over 30 at ff_hot, so the other corners run the frame testbench alone. The two
+runs start together, each ngspice on one thread, and the bench checks that both
+sequencers switched the first line's switches on the same clock edges.
 """
-
 import os
 import sys
 from pathlib import Path
 
 from ngspice_run import BenchError, compose, finish_ngspice, read_measures, start_ngspice
+
+# the corner of the supply row, the only one where the cells run
+CELLS_CORNER = "tt"
 
 EDGES = ["edge_rst_open", "edge_pre_close", "edge_pre_open", "edge_smp_close", "edge_smp_open",
          "edge_rst_close", "edge_valid_rise"]
@@ -34,22 +38,24 @@ def edge_mismatch_ns(cosim, gates):
     return max(abs(gates[name] - cosim[name]) for name in EDGES) * 1e9
 
 
-def figures(frame, supply):
-    mismatch = edge_mismatch_ns(frame, supply)
-    if mismatch > EDGE_TOLERANCE_NS:
-        raise BenchError(f"the sequencer's cells and its RTL switch {mismatch:.1f} ns apart in the first line")
-    return {
+def figures(frame, supply=None):
+    """The bench's figures; supply is the cells' run, None at the corners that have none."""
+    result = {
         "full_scale_fast_v": frame["full_scale_fast_v"],
         "full_scale_slow_v": frame["full_scale_slow_v"],
         "trim_mv": frame["trim_mv"],
-        "supply_ua": supply["supply_ua"],
-        "supply_vddd_ua": supply["supply_vddd_ua"],
-        # the same line on d_cosim, which draws nothing from vddd, and the second line
+        # the first line on d_cosim, which draws nothing from vddd, and the second line
         "supply_cosim_ua": frame["supply_ua"],
         "supply_cosim_second_ua": frame["supply_second_ua"],
-        "edge_mismatch_ns": mismatch,
         **{name: frame[name] for name in VINT_FIGURES},
     }
+    if supply is not None:
+        mismatch = edge_mismatch_ns(frame, supply)
+        if mismatch > EDGE_TOLERANCE_NS:
+            raise BenchError(f"the sequencer's cells and its RTL switch {mismatch:.1f} ns apart in the first line")
+        result.update(supply_ua=supply["supply_ua"], supply_vddd_ua=supply["supply_vddd_ua"],
+                      edge_mismatch_ns=mismatch)
+    return result
 
 
 def main():
@@ -58,8 +64,9 @@ def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
 
+    decks = ["frame", "frame_supply"] if os.environ["SIGNOFF_CORNER"] == CELLS_CORNER else ["frame"]
     runs = [start_ngspice(compose(root / "benches" / f"{name}.sp", header, netlist, root), folder, name, root)
-            for name in ("frame", "frame_supply")]
+            for name in decks]
     # wait for both before judging either, so that no run is left behind
     outputs = []
     for run in runs:
@@ -71,7 +78,7 @@ def main():
         if isinstance(output, BenchError):
             raise output
     frame = read_measures(outputs[0], FRAME_FIGURES + EDGES)
-    supply = read_measures(outputs[1], SUPPLY_FIGURES + EDGES)
+    supply = read_measures(outputs[1], SUPPLY_FIGURES + EDGES) if len(outputs) > 1 else None
 
     for name, value in figures(frame, supply).items():
         print(f"{name} = {value:.6g}")

@@ -48,3 +48,10 @@ def test_a_missing_edge_fails():
 def test_a_garbled_figure_fails():
     with pytest.raises(ValueError):
         bench.read_measures("supply_ua = 8.9e+0x\n", ["supply_ua"])
+
+
+def test_without_the_cells_run_there_is_no_supply_figure():
+    frame, _ = runs()
+    result = bench.figures(frame)
+    assert "supply_ua" not in result
+    assert result["supply_cosim_ua"] == 82.0
