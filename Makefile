@@ -86,7 +86,8 @@ signoff: all
 # what CI runs
 check: setup all test signoff
 
-# the main job: the frame bench at typical and a plot of a few lines
+# the main job: the frame bench at typical (the frame testbench, and the first line on the
+# sequencer's cells) and a plot of a few lines
 frame: setup all
 	signoff sim signoff/haibdi.toml frame --corner tt
 	$(PYTHON) scripts/plot_frame.py $(SIM)/haibdi.sim.frame/spec/frame/tt/frame_wave.txt \

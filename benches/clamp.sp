@@ -23,18 +23,26 @@ bdet_a det_a 0 i = v(det_a) / 100k
 bdet_b vblind det_b i = (v(vblind) - v(det_b)) / 100k
 cdet_a det_a 0 2p
 cdet_b det_b 0 2p
-vint vint 0 1.3
+* vint ramps across the whole range at 2.1 V/s. A DC sweep needed dynamic gmin stepping
+* at every point and its thresholds moved with its step; at this rate the figures agree
+* with a sweep in 10 mV steps and a ramp ten times faster reads 0.4 pA apart.
+vint vint 0 pwl(0 0.45 1 2.55)
 
 .control
 set num_threads=1
-dc vint 0.45 2.55 0.005
+tran 1m 1
 let clamp_pa = i(vmeter) * 1e12
-meas dc clamp_bottom_pa find clamp_pa at = 0.85
-meas dc clamp_top_pa find clamp_pa at = 2.05
+let vramp = v(vint)
+meas tran t_bottom when vramp = 0.85
+meas tran t_top when vramp = 2.05
+meas tran clamp_bottom_pa find clamp_pa at = $&t_bottom
+meas tran clamp_top_pa find clamp_pa at = $&t_top
 let leak_change_pa = abs(clamp_top_pa - clamp_bottom_pa)
-* where the clamps carry 1 nA, the first crossing from each end of the sweep
-meas dc low_threshold_v when clamp_pa = -1000 cross = last
-meas dc high_threshold_v when clamp_pa = 1000 cross = 1
+* where the clamps carry 1 nA, the first crossing from each end of the ramp
+meas tran t_low when clamp_pa = -1000 cross = last
+meas tran t_high when clamp_pa = 1000 cross = 1
+meas tran low_threshold_v find vramp at = $&t_low
+meas tran high_threshold_v find vramp at = $&t_high
 print clamp_bottom_pa clamp_top_pa leak_change_pa low_threshold_v high_threshold_v
 .endc
 .end

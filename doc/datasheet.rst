@@ -154,9 +154,10 @@ figure at tt, the worst of the three corners (tt at 3.3 V and 27 C, ss_cold at 3
 -20 C with high resistors and capacitors, ff_hot at 3.45 V and 85 C with low ones), the
 source and the run that made it. "Extracted core" means that ota_n, ota_p, inj and cint
 were simulated from their extracted layout (capacitance only) and the other cells from
-their schematics. The supply current counts vdd and vddd over one line of the frame
-testbench, where the sequencer runs in Icarus and draws nothing, so the logic's own
-current on vddd is left out. Noise is an estimate from ``.noise`` with the
+their schematics. The supply current counts vdd and vddd over the first line after
+the release, with the sequencer as the kit's 1.8 V cells at transistor level (extracted
+from their layouts), so vddd carries the logic's own current; the rest of the frame
+testbench runs the sequencer in Icarus. Noise is an estimate from ``.noise`` with the
 channel integrating, because ngspice has no periodic noise analysis.
 
 .. include:: datasheet_rows.rst

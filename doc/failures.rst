@@ -105,6 +105,16 @@ Looser tolerances on the gate-level sequencer
    trtol 1 and ngspice's default tolerances, and the frame bench compares its switch
    edges with the d_cosim run's.
 
+Clamp testbench's DC sweep
+   The clamp bench swept vint from 0.45 to 2.55 V in 5 mV steps, and ngspice needed
+   dynamic gmin stepping at every one of the 421 points (its run log), 6 to 10 minutes a
+   corner, most of the clamp fault's time in CI. The sweep's thresholds also moved with
+   its step: 0.78 V at 5 mV and 0.72 V at 10 mV for the low clamp at tt (signoff run on
+   240cf5f and a scratch deck). Fix: a transient ramp of vint over the same range in 1 s
+   (2.1 V/s), 6 s a corner. It reads 2.40 pA of leakage change and 0.72 and 2.22 V at tt,
+   as the sweep in 10 mV steps does, and a ramp ten times faster reads 0.4 pA apart
+   (scratch decks at tt, not kept).
+
 Model capacitance table too coarse at the bottom
    The first cut of the channel model took its tables at six levels from 0.85 to 2.05
    V and gave a 10 us INL of 1.1 % FS at tt against 0.34 % on the transistors (the

@@ -15,6 +15,7 @@ CSV_HEADER = ["row", "where", "value", "unit", "netlist"]
 
 # the project's command benches and what they simulate
 COMMAND_SOURCES = {
+    "frame": "extracted core; supply with the sequencer's cells",
     "model": "model against extracted core",
     "logic": "RTL and model in Icarus",
     "flow": "OpenROAD flow",

@@ -130,7 +130,7 @@ with pytest and matplotlib, which the make targets install with pip.
 
 ```
 make check        # what CI runs: build, tests, signoff run on each configuration, pending list
-make frame        # the frame testbench at tt, and doc/frame_tt.png of out and vint
+make frame        # the frame bench at tt, and doc/frame_tt.png of out, vint and valid
 make logic        # the sequencer's testbench around the model and the reset test, in Icarus
 make flow         # the stock OpenROAD flow on the sequencer, slow and fast corners
 make records      # the model's transfer curve and a frame of 480 lines (not in CI)
