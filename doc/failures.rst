@@ -91,9 +91,12 @@ Frame testbench on the gate-level sequencer
    7872 equations, because each of their 1222 transistors carries the kit's body
    resistor network, a Newton iteration costs 13 ms against 1.1 ms on d_cosim, and the
    clocked cells take 156 s against 5 s. Fix: the frame bench (scripts/frame_bench.py)
-   runs the frame testbench on d_cosim and, beside it, benches/frame_supply.sp, the same
-   channel on the cells from two cycles before the release to the end of the first line,
-   which gives the supply row with the logic's own current on vddd. The bench fails when
+   runs the frame testbench on d_cosim and, at tt, benches/frame_supply.sp beside it, the
+   same channel on the cells from two cycles before the release to the end of the first
+   line, which gives the supply row with the logic's own current on vddd. The first cut
+   ran that deck at every corner: 13 minutes at tt and ss_cold, and at ff_hot it was
+   stopped by signoff's 30-minute limit (signoff run on 539ac27), so it runs at tt, the
+   supply row's only corner. The bench fails when
    the two sequencers switch the first line's switches more than 20 ns apart. ``make
    frame-gates`` still runs the whole frame on the cells, outside CI.
 

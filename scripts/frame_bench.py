@@ -12,9 +12,9 @@ sequencers switched the first line's switches on the same clock edges.
 """
 import os
 import sys
-from pathlib import Path
 
-from ngspice_run import BenchError, compose, finish_ngspice, read_measures, start_ngspice
+from ngspice_run import (BenchError, bench_environment, compose, finish_ngspice, read_measures,
+                         start_ngspice)
 
 # the corner of the supply row, the only one where the cells run
 CELLS_CORNER = "tt"
@@ -59,10 +59,7 @@ def figures(frame, supply=None):
 
 
 def main():
-    root = Path.cwd()
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
+    root, folder, header, netlist = bench_environment()
 
     decks = ["frame", "frame_supply"] if os.environ["SIGNOFF_CORNER"] == CELLS_CORNER else ["frame"]
     runs = [start_ngspice(compose(root / "benches" / f"{name}.sp", header, netlist, root), folder, name, root)

@@ -8,7 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from ngspice_run import BenchError, compose, read_measures, run_ngspice
+from ngspice_run import BenchError, bench_environment, compose, read_measures, run_ngspice
 
 DT_FULL_SCALE = 0.126078
 T_RELEASE_NS = 20000.0
@@ -226,10 +226,7 @@ def read_model_outputs(text, count):
 
 
 def main():
-    root = Path.cwd()
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
+    root, folder, header, netlist = bench_environment()
     vddd = float(os.environ.get("SIGNOFF_VDDD", "1.8"))
 
     # block simulations

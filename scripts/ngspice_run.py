@@ -10,6 +10,11 @@ class BenchError(Exception):
     pass
 
 
+def bench_environment():
+    """The project's root and the run's folder, header and netlist, as signoff gives them."""
+    return Path.cwd(), Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+
+
 def compose(deck, header, netlist, root):
     """A signoff-style run deck: title, the corner's header and cells, then the bench body."""
     text = Path(deck).read_text()

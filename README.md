@@ -52,19 +52,18 @@ into the held sample.
 ## Results
 
 These are the rows of the specification and the project's own rows, from `signoff run
-signoff/haibdi.toml` on the design of commit fb59d7b (21 December 2026), with the drawn
+signoff/haibdi.toml` on the design of commit d2f6a73 (21 December 2026), with the drawn
 core (ota_n, ota_p, inj, cint) simulated from its extraction (capacitance only) and the
 other cells from their schematics. A row is held at tt, ss_cold and ff_hot unless the
 table says tt only. The verdict of that run is SIGNOFF OPEN: every failing item stands in
-signoff/pending. That commit's frame testbench names the gate-level sequencer by
-mistake; the run used the d_cosim one, which the next commit restores. doc/datasheet.rst
-carries the same rows, generated from the run's values.
+signoff/pending. doc/datasheet.rst carries the same rows, generated from the run's
+values.
 
 | Row | Limit | tt | Worst corner | Source | Status |
 |---|---|---|---|---|---|
 | full_scale_typical (tt only) | 0.95 to 1.05 V | 1.015 V | | extracted core, frame | met |
 | full_scale | 0.80 to 1.20 V | 1.015 V | 0.883 V ss_cold | extracted core, frame | met |
-| supply_current (tt only) | at most 120 uA | 82.3 uA | | extracted core, frame | met, logic not counted |
+| supply_current (tt only) | at most 120 uA | 89.7 uA | | extracted core and the sequencer's cells, frame | met |
 | injection_efficiency | at least 0.99 | 1.0005 | 0.9984 ff_hot | extracted core, injection | met |
 | offset_sigma_active (tt, 30 samples) | at most 3 mV | 1.40 mV | | extracted core, offset | met |
 | offset_sigma_blind (tt, 30 samples) | at most 3 mV | 0.66 mV | | extracted core, offset | met |
@@ -86,7 +85,7 @@ carries the same rows, generated from the run's values.
 | noise_stretch (stretch) | at most 0.3 pA/rtHz | 0.371 | 0.379 ff_hot | extracted core, noise | missed |
 | overrange_hot_recovery (project) | at most 0.1 % FS | 0.19 % | 2.05 % ss_cold | extracted core, overrange | missed |
 | overrange_cold_recovery (project) | at most 0.1 % FS | 0.20 % | 0.57 % ss_cold | extracted core, overrange | missed |
-| clamp_leakage (project) | at most 10 pA | 2.4 pA | 2.4 pA | extracted core, clamp | met |
+| clamp_leakage (project) | at most 10 pA | 2.4 pA | 2.5 pA ss_cold | extracted core, clamp | met |
 
 The model bench sets the real-number model's parameters from block simulations at each
 corner and runs model and transistors on the same lines; its full-scale error is 0.45 %
@@ -105,14 +104,18 @@ every one with zero DRC errors and an LVS match):
 | inj | vint_capacitance | at most 8 fF | 18.8 fF | 26.3 fF ff_hot | missed |
 | cint | ratio_error | at most 1.5 % | 0.62 % | 0.73 % ff_hot | met |
 
-The supply figure counts vdd and vddd over one line of the frame testbench. The
-sequencer runs in Icarus through d_cosim there and draws nothing, so the figure covers
-the analog blocks and the level shifters only. `make frame-gates` runs the same
-testbench with the sequencer as the kit's 1.8 V cells, extracted from their layouts, so
-that vddd carries the logic's real current; that run was stopped unfinished after 80
-minutes a corner, against about 5 minutes with d_cosim, so it is not part of CI and the
-row stays listed in signoff/pending. A run at tt cut after the first lines (a signoff sim
-not kept) gave 88.78 uA, of which 6.53 uA on vddd, against 82.25 uA with d_cosim. The noise testbench also splits the
+The supply figure counts vdd and vddd over the first line after the release, with the
+sequencer as the kit's 1.8 V cells at transistor level, extracted from their layouts, so
+that vddd carries the logic's own current. A whole frame on the cells takes over 80
+minutes a corner (runs stopped unfinished), so the frame bench (scripts/frame_bench.py)
+runs the frame testbench with the sequencer in Icarus through d_cosim for the full scale
+and the plot, and at tt, the supply row's only corner, the same channel on the cells
+from two cycles before the release to the end of the first line
+(benches/frame_supply.sp); it fails if the two sequencers switch that line more than
+20 ns apart. In the signoff run on d2f6a73 that line drew 89.73 uA at tt, of which
+6.50 uA on vddd, against 83.24 uA for the same line with d_cosim (82.25 uA for the second
+line), and the two sequencers switched it 5.5 ns apart at the most. `make frame-gates` runs the whole frame on the cells,
+outside CI. The noise testbench also splits the
 input-referred noise by cell. The rows' behaviour at the crossings of the specification's
 ranges, which CI does not run, is recorded in doc/crossings.rst.
 
@@ -145,12 +148,16 @@ make layout-png   # doc/layout.png of the drawn core, with KLayout's Python modu
 full scale, hot and then cold. `make test` runs the Python tests.
 
 The planted faults are patches under tests/faults/, applied to a copy of the project by
-the fault checks of signoff/haibdi.toml and signoff/cint.toml:
+the fault checks of signoff/haibdi.toml and signoff/cint.toml. CI runs four of them;
+mode_park_crossed runs only with `signoff run --release`, because its row's bench runs
+the sequencer's cells at tt (650 s in the signoff run on d2f6a73) and would hold CI
+past 30 minutes:
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | bias_resistor_length | the bias resistor drawn 10.77 um long instead of 107.7 um | noise |
-| mode_park_crossed | the mode and park drivers crossed at the integrator, which moves the model's window capacitance | full_scale_typical |
+| mode_park_crossed | the mode and park drivers crossed at the integrator, which moves the model's window capacitance; runs with `signoff run --release` only (see signoff/pending) | full_scale_typical |
+| clamp_bias_short | the current source of the low clamp's reference follower drawn 0.8 um long instead of 8 um, which moves the model's clamp level into the working range | clamp_leakage |
 | sample_one_cycle_early | the sample switch closes on the edge where the pre-charge opens | logic_bench |
 | cint_full_length_vint | a vint track in cint drawn too long (layout; DRC and LVS pass) | ratio_error (cint) |
 
@@ -159,20 +166,22 @@ the fault checks of signoff/haibdi.toml and signoff/cint.toml:
 ## Configuration times
 
 Each configuration's `signoff run` on 8 cores on this machine, one ngspice thread for
-each run. The haibdi figures come from `.ci/run` in a fresh clone of 384c72d with an
-empty HOME, which took 25.6 minutes in all; the cells' from their own runs on fb59d7b.
+each run. The haibdi figures come from `signoff run signoff/haibdi.toml` on d2f6a73, a
+run outside CI; the cells' from their own runs on fb59d7b.
 
 | Configuration | Time |
 |---|---|
-| haibdi, rows (every row at three corners, the extracted core, model, logic and flow) | 20.1 min |
-| haibdi, its three faults | 4.1 min |
+| haibdi, rows (every row at three corners, the extracted core, model, logic and flow) | 14.2 min |
+| haibdi, its three faults in CI (mode_park_crossed runs at a release only) | 82 s |
 | ota_n | 19 s |
 | ota_p | 21 s |
 | inj | 10 s |
 | cint (with its fault) | 15 s |
 
-The longest benches are the linearity testbench and the model bench, 15 and 9 minutes
-a corner in that CI run, where every corner and bench shares the 8 cores.
+The longest benches are the linearity testbench (13 to 14 minutes a corner), the frame
+bench at tt (11 minutes, the first line on the sequencer's cells beside the frame on
+d_cosim) and the model bench (8 to 9 minutes a corner), where every corner and bench
+shares the 8 cores.
 
 ## Layout of the project
 
