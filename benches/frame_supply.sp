@@ -41,6 +41,5 @@ meas tran edge_smp_close when v(xdut.smp_l) = 0.9 rise = 1 td = $&t_edges
 meas tran edge_smp_open when v(xdut.smp_l) = 0.9 fall = 1 td = $&t_edges
 meas tran edge_rst_close when v(xdut.rst_l) = 0.9 rise = 1 td = $&t_edges
 meas tran edge_valid_rise when v(valid) = 0.9 rise = 1 td = $&t_edges
-rusage all
 .endc
 .end

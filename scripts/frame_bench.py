@@ -5,8 +5,9 @@ benches/frame.sp runs the whole frame with the sequencer in Icarus: both windows
 change, the full scale. At tt, where the specification states the supply current,
 benches/frame_supply.sp runs the same channel with the sequencer as the kit's 1.8 V cells
 at transistor level to the end of the first line, and gives the supply current of both
-rails with the logic's own current on vddd. The cells take about 10 minutes for that line
-at tt and over 30 at ff_hot, so the other corners run the frame testbench alone. The two
+rails with the logic's own current on vddd. The cells took 11 minutes for that line at tt
+and over 30 at ff_hot (signoff runs on d2f6a73 and 539ac27), so the other corners run the
+frame testbench alone. The two
 runs start together, each ngspice on one thread, and the bench checks that both
 sequencers switched the first line's switches on the same clock edges.
 """

@@ -29,21 +29,24 @@ def compose(deck, header, netlist, root):
 
 
 def start_ngspice(deck_text, folder, name, root):
-    """Start one single-threaded ngspice run on its own deck and log in folder."""
+    """Start one single-threaded ngspice run on its own deck, writing straight to its log."""
     deck = Path(folder) / f"{name}.sp"
+    log = Path(folder) / f"{name}.log"
     deck.write_text(deck_text)
     # the channel's netlists include their neighbours from $ROOT
     environment = dict(os.environ, ROOT=str(root))
-    process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=subprocess.PIPE,
-                               stderr=subprocess.STDOUT, text=True, env=environment)
-    return name, Path(folder) / f"{name}.log", process
+    # a file, not a pipe: a run left unread while another is awaited cannot stall on it
+    with open(log, "w") as handle:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=environment)
+    return name, log, process
 
 
 def finish_ngspice(run):
     """Wait for a run; its output, or BenchError if it failed or reported an error."""
     name, log, process = run
-    output, _ = process.communicate()
-    log.write_text(output)
+    process.wait()
+    output = log.read_text()
     if process.returncode != 0:
         raise BenchError(f"ngspice failed on {name} (exit {process.returncode}), see {log}")
     for line in output.splitlines():
