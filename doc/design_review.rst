@@ -112,7 +112,7 @@ that of commit 870e803, where the drawn core is simulated from its extraction.
        from that run and counts vddd's real current. The bench fails if the two
        sequencers switch the line more than 20 ns apart. ``make frame-gates`` runs the
        whole frame on the cells outside CI.
-     - signoff run on d2f6a73: 89.73 uA at tt, of which 6.50 uA on vddd, against
+     - signoff run on d2f6a73, extracted core: 89.73 uA at tt, of which 6.50 uA on vddd, against
        83.24 uA for the same line on d_cosim; the two sequencers' edges 5.5 ns apart at
        the most.
      - covered at tt, the row's only corner

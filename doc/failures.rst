@@ -87,24 +87,51 @@ Frame testbench on the gate-level sequencer
    minutes a corner at tt, ss_cold and ff_hot and was stopped unfinished (signoff sim
    of the frame testbench on spice/seq_gates.spice, the run that ``make frame-gates``
    makes), against about 5 minutes with d_cosim. Scratch decks of the first 5 us at tt
-   (signoff sim on b71ada3, not kept) show why: the cells add 6563 of the deck's
-   7872 equations, because each of their 1222 transistors carries the kit's body
-   resistor network, a Newton iteration costs 13 ms against 1.1 ms on d_cosim, and the
+   (signoff sim on b71ada3 with the extracted core, not kept) show why: the cells add
+   6563 of the deck's 7872 equations, because each of their 1222 transistors carries the
+   kit's body resistor network, a Newton iteration costs 13 ms against 1.1 ms on d_cosim, and the
    clocked cells take 156 s against 5 s. Fix: the frame bench (scripts/frame_bench.py)
    runs the frame testbench on d_cosim and, at tt, benches/frame_supply.sp beside it, the
    same channel on the cells from two cycles before the release to the end of the first
    line, which gives the supply row with the logic's own current on vddd. The first cut
    ran that deck at every corner: 13 minutes at tt and ss_cold, and at ff_hot it was
-   stopped by signoff's 30-minute limit (signoff run on 539ac27), so it runs at tt, the
-   supply row's only corner. The bench fails when
-   the two sequencers switch the first line's switches more than 20 ns apart. ``make
-   frame-gates`` still runs the whole frame on the cells, outside CI.
+   stopped by signoff's 30-minute limit (signoff run on 539ac27, extracted core), so it
+   runs at tt, the supply row's only corner. The bench fails when the two sequencers
+   switch the first line's switches more than 20 ns apart. ``make frame-gates`` still
+   runs the whole frame on the cells, outside CI.
+
+Frame bench's edge comparison
+   The first cut of the frame bench failed at tt with the two sequencers 30298 ns apart
+   (signoff sim of the frame bench at tt on the working tree before 539ac27). The d_cosim
+   bridges start low and raise the reset switch at 53 ns, so the first rising edge of
+   rst_l was read there, while the cells start with it high and gave the close after the
+   first line. Fix: both decks count the edges from two cycles before the first line;
+   they then agree within 5.5 ns (signoff run on d2f6a73).
+
+Clamp fault on the sense device
+   The first cut of the clamp fault drew the low clamp's sense device MSA 5 um wide
+   instead of 0.5 um and was not caught: the clamp row read 2.4 pA and the low threshold
+   0.77 V, against 0.78 V unpatched, still below the range's 0.85 V edge (signoff sim of
+   the clamp bench at tt on a patched copy and the signoff run on 539ac27, both on the
+   DC sweep of the time, extracted core). The threshold follows the reference follower's
+   output vcn far more than the sense device's width. Fix: the fault shortens the
+   follower's current source MFAS from 8 um to 0.8 um, which raises vcn and puts the low
+   threshold at 1.75 V at tt.
+
+Co-simulator path with capitals in the command benches
+   .ci/run in a clone under a folder named by mktemp (capitals in its name) hung on the
+   frame bench at ff_hot and failed it at tt: ngspice lowercases the d_cosim model's
+   sim_args, quoted or not, so the sequencer's vvp was not found and the bridges never
+   switched (CI on fbba36f, stopped). signoff links its own decks' co-simulators into each
+   run folder by a lowercase name; the command benches' deck composition did not, and
+   the earlier CI clones sat under lowercase paths. Fix: scripts/ngspice_run.py links
+   each d_cosim file into the run folder the same way, for the frame and model benches.
 
 Looser tolerances on the gate-level sequencer
    To shorten the cells' run, scratch decks of the first 6.5 us of a line at tt with
    trtol 3 or 7, reltol 3e-3 or chgtol 1e-13 ran 25 to 45 % faster than with trtol 1
    alone, but none of them closed the pre-charge switch: the counter lost states
-   (signoff sim of each deck, run side by side, not kept). benches/frame_supply.sp keeps
+   (signoff sim of each deck with the extracted core, run side by side, not kept). benches/frame_supply.sp keeps
    trtol 1 and ngspice's default tolerances, and the frame bench compares its switch
    edges with the d_cosim run's.
 
@@ -113,10 +140,10 @@ Clamp testbench's DC sweep
    dynamic gmin stepping at every one of the 421 points (its run log), 6 to 10 minutes a
    corner, most of the clamp fault's time in CI. The sweep's thresholds also moved with
    its step: 0.78 V at 5 mV and 0.72 V at 10 mV for the low clamp at tt (signoff run on
-   240cf5f and a scratch deck). Fix: a transient ramp of vint over the same range in 1 s
+   240cf5f and a scratch deck, extracted core). Fix: a transient ramp of vint over the same range in 1 s
    (2.1 V/s), 6 s a corner. It reads 2.40 pA of leakage change and 0.72 and 2.22 V at tt,
    as the sweep in 10 mV steps does, and a ramp ten times faster reads 0.4 pA apart
-   (scratch decks at tt, not kept).
+   (scratch decks at tt with the extracted core, not kept).
 
 Model capacitance table too coarse at the bottom
    The first cut of the channel model took its tables at six levels from 0.85 to 2.05

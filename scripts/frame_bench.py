@@ -63,7 +63,8 @@ def main():
     root, folder, header, netlist = bench_environment()
 
     decks = ["frame", "frame_supply"] if os.environ["SIGNOFF_CORNER"] == CELLS_CORNER else ["frame"]
-    runs = [start_ngspice(compose(root / "benches" / f"{name}.sp", header, netlist, root), folder, name, root)
+    runs = [start_ngspice(compose(root / "benches" / f"{name}.sp", header, netlist, root, folder),
+                          folder, name, root)
             for name in decks]
     # wait for both before judging either, so that no run is left behind
     outputs = []

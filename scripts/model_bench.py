@@ -230,11 +230,11 @@ def main():
     vddd = float(os.environ.get("SIGNOFF_VDDD", "1.8"))
 
     # block simulations
-    run_ngspice(compose(root / "benches/model_blocks.sp", header, netlist, root), folder, "blocks", root)
+    run_ngspice(compose(root / "benches/model_blocks.sp", header, netlist, root, folder), folder, "blocks", root)
     blocks = read_blocks(folder / "blocks.txt")
     sweep_rows = read_table(folder / "sweep_low.txt", 2) + read_table(folder / "sweep_high.txt", 2)
     sweep = [(v, -i) for v, i in sweep_rows]
-    run_ngspice(compose(root / "benches/sample.sp", header, netlist, root), folder, "sample", root)
+    run_ngspice(compose(root / "benches/sample.sp", header, netlist, root, folder), folder, "sample", root)
     steps_fast, steps_slow = read_steps(folder / "steps.txt")
     params = model_parameters(blocks, sweep, steps_fast, steps_slow)
     (folder / "params.args").write_text("".join(f"+{name}={value:.9g}\n" for name, value in params.items()))
@@ -255,7 +255,8 @@ def main():
 
     # transistors on the same lines
     (folder / "lines.spice").write_text(channel_sources(event_list))
-    log = run_ngspice(compose(root / "benches/model_channel.sp", header, netlist, root), folder, "channel", root)
+    channel = compose(root / "benches/model_channel.sp", header, netlist, root, folder)
+    log = run_ngspice(channel, folder, "channel", root)
     names = [f"out_{k}" for k in range(len(LINES) - 1)] + [f"valid_{k}" for k in range(len(LINES) - 1)]
     measured = read_measures(log, names)
     for k in range(len(LINES) - 1):

@@ -15,7 +15,24 @@ def bench_environment():
     return Path.cwd(), Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
 
 
-def compose(deck, header, netlist, root):
+def link_cosim(line, folder):
+    """A d_cosim model's sim_args under $ROOT, linked into the run folder by a lowercase name.
+
+    ngspice lowercases the .model line, quoted strings too, so a path with capitals would
+    name no file; signoff links its own decks' co-simulators the same way.
+    """
+    def link(match):
+        target = Path(match.group(1))
+        name = f"cosim_{target.stem.lower()}"
+        path = Path(folder) / name
+        path.unlink(missing_ok=True)
+        path.symlink_to(target)
+        return f'sim_args=["./{name}"]'
+
+    return re.sub(r'sim_args=\["([^"]+)"\]', link, line)
+
+
+def compose(deck, header, netlist, root, folder):
     """A signoff-style run deck: title, the corner's header and cells, then the bench body."""
     text = Path(deck).read_text()
     title, _, body = text.partition("\n")
@@ -24,7 +41,10 @@ def compose(deck, header, netlist, root):
         # the corner's netlist already holds every cell that build/ would give
         if re.match(r"\s*\.include\s+\"?\$ROOT/build/\w+\.spice", line, re.IGNORECASE):
             continue
-        kept.append(line.replace("$ROOT", str(root)))
+        line = line.replace("$ROOT", str(root))
+        if re.match(r"\s*\.model\s.*\bd_cosim\b", line, re.IGNORECASE):
+            line = link_cosim(line, folder)
+        kept.append(line)
     return "\n".join([title, f'.include "{header}"', f'.include "{netlist}"'] + kept) + "\n"
 
 

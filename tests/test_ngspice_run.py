@@ -36,3 +36,24 @@ def test_a_deck_with_an_error_fails(tmp_path):
     broken = DIVIDER.replace("r2 b 0 1k", "r2 b 0 1k\nq9 b c")
     with pytest.raises(ngspice_run.BenchError):
         ngspice_run.run_ngspice(broken, tmp_path, "broken", tmp_path)
+
+
+def test_a_cosim_path_with_capitals_is_linked_by_a_lowercase_name(tmp_path):
+    folder = tmp_path / "RunFolder"
+    folder.mkdir()
+    root = tmp_path / "Project"
+    (root / "build").mkdir(parents=True)
+    (root / "build" / "Seq.vvp").write_text("")
+    deck = tmp_path / "deck.sp"
+    deck.write_text('* title\n.model seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/Seq.vvp"]\n.end\n')
+    text = ngspice_run.compose(deck, "header.spice", "cells.spice", root, folder)
+    assert 'sim_args=["./cosim_seq"]' in text
+    assert (folder / "cosim_seq").resolve() == (root / "build" / "Seq.vvp").resolve()
+    assert str(root) not in text.splitlines()[3]
+
+
+def test_other_lines_keep_their_root(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text('* title\n.include "$ROOT/spice/Haibdi.spice"\n.end\n')
+    text = ngspice_run.compose(deck, "h", "n", tmp_path / "Root", tmp_path)
+    assert f'.include "{tmp_path}/Root/spice/Haibdi.spice"' in text

@@ -112,7 +112,7 @@ runs the frame testbench with the sequencer in Icarus through d_cosim for the fu
 and the plot, and at tt, the supply row's only corner, the same channel on the cells
 from two cycles before the release to the end of the first line
 (benches/frame_supply.sp); it fails if the two sequencers switch that line more than
-20 ns apart. In the signoff run on d2f6a73 that line drew 89.73 uA at tt, of which
+20 ns apart. In the signoff run on d2f6a73 (extracted core) that line drew 89.73 uA at tt, of which
 6.50 uA on vddd, against 83.24 uA for the same line with d_cosim (82.25 uA for the second
 line), and the two sequencers switched it 5.5 ns apart at the most. `make frame-gates` runs the whole frame on the cells,
 outside CI. The noise testbench also splits the
