@@ -3,7 +3,7 @@
 * Each injection gate is servoed to 5 uA at DC through a large inductor and held at AC
 * by a large capacitor, and the cascode gates come from the clamp cell's followers as in
 * the channel, so the figure is the drain-side capacitance of MNC and MPC with their
-* wiring. It is read at 0.8 V and 2.0 V on vint and the larger is kept.
+* wiring. It is read at 0.8 V and 2.4 V on vint and the larger is kept.
 
 .include "$ROOT/build/bias.spice"
 .include "$ROOT/build/clamp.spice"
@@ -14,10 +14,10 @@ xclamp vdd vss det_a gp vclamp vcn vcp vbp vbn clamp
 vvss vss 0 0
 vvdd vdd 0 {vdd}
 vdet_a det_a 0 0.5
-vdet_b det_b 0 2.5
+vdet_b det_b 0 2.9
 vint vint 0 dc {vint_level} ac 1
 * the clamp cell's own sense gates are kept off vint, at mid-range
-vclamp vclamp 0 1.4
+vclamp vclamp 0 1.65
 
 * gate servos
 bsrv_n srv_n 0 v = 1.2 + 1e8 * (5u - i(vdet_a))
@@ -34,7 +34,7 @@ cgp gp 0 1
 set num_threads=1
 let cap = vector(2)
 let k = 0
-foreach level 0.8 2.0
+foreach level 0.8 2.4
   alterparam vint_level = $level
   reset
   op

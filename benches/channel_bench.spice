@@ -12,10 +12,10 @@ vvddd vddd 0 {vddd}
 rref_a vref_a_src vref_a 1k
 vref_a vref_a_src 0 0.5
 rref_b vref_b_src vref_b 1k
-vref_b vref_b_src 0 2.5
+vref_b vref_b_src 0 2.9
 rrst vrst_meas vrst 1k
 vrst_meas vrst_src vrst_meas 0
-vrst vrst_src 0 2.05
+vrst vrst_src 0 2.25
 
 * 10 MHz clock from t_clock, and logic inputs with real edges and source resistance
 vclk clk_src 0 pulse(0 {vddd} {t_clock + 50n} 1n 1n 49n 100n)
@@ -33,7 +33,7 @@ cout out 0 1p
 
 * Dark-current null, as the column trim would do it: while the integrator is held in
 * reset, a servo moves vblind until no current flows in the reset switch, then holds.
-bblind vblind 0 v = 3.0 + v(trim)
+bblind vblind 0 v = 3.4 + v(trim)
 btrim 0 trim i = (time < {t_null}) ? 1.0 * i(vrst_meas) : 0
 ctrim trim 0 10p
 

@@ -17,8 +17,8 @@ vvdd vdd 0 {vdd}
 rref_a vref_a_src vref_a 1k
 vref_a vref_a_src 0 0.5
 rref_b vref_b_src vref_b 1k
-vref_b vref_b_src 0 2.5
-vblind vblind 0 3.0
+vref_b vref_b_src 0 2.9
+vblind vblind 0 3.4
 bdet_a det_a 0 i = v(det_a) / 100k
 bdet_b vblind det_b i = (v(vblind) - v(det_b)) / 100k
 cdet_a det_a 0 2p
@@ -33,8 +33,8 @@ set num_threads=1
 tran 1m 1
 let clamp_pa = i(vmeter) * 1e12
 let vramp = v(vint)
-meas tran t_bottom when vramp = 0.85
-meas tran t_top when vramp = 2.05
+meas tran t_bottom when vramp = 1.04
+meas tran t_top when vramp = 2.25
 meas tran clamp_bottom_pa find clamp_pa at = $&t_bottom
 meas tran clamp_top_pa find clamp_pa at = $&t_top
 let leak_change_pa = abs(clamp_top_pa - clamp_bottom_pa)

@@ -17,10 +17,10 @@ vvdd vdd 0 {vdd}
 vref_a vref_a 0 dc 0.5 ac 1
 bdet_a det_a 0 i = v(det_a) / 100k
 cdet_a det_a 0 2p
-vint vint 0 1.4
+vint vint 0 1.65
 * blind side parked: MPI held off
 vgp gp 0 {vdd}
-vdet_b det_b 0 2.5
+vdet_b det_b 0 2.9
 
 .control
 set num_threads=1

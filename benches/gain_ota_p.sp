@@ -14,11 +14,11 @@ xinj vss det_a det_b gn gp vcn vcp vint inj
 xclamp vdd vss det_a gp vint vcn vcp vbp vbn clamp
 vvss vss 0 0
 vvdd vdd 0 {vdd}
-vref_b vref_b 0 dc 2.5 ac 1
-vblind vblind 0 3.0
+vref_b vref_b 0 dc 2.9 ac 1
+vblind vblind 0 3.4
 bdet_b vblind det_b i = (v(vblind) - v(det_b)) / 100k
 cdet_b det_b 0 2p
-vint vint 0 1.4
+vint vint 0 1.65
 * active side parked: MNI held off
 vgn gn 0 0
 vdet_a det_a 0 0.5

@@ -22,9 +22,9 @@ vvss vss 0 0
 vvdd vdd 0 {vdd}
 vvddd vddd 0 {vddd}
 vref_a vref_a 0 0.5
-vref_b vref_b 0 2.5
-vrst vrst 0 2.05
-vblind vblind 0 3.0
+vref_b vref_b 0 2.9
+vrst vrst 0 2.25
+vblind vblind 0 3.4
 vdt dtk 0 0
 bdet_a det_a 0 i = v(det_a) / (100k * (1 - 0.0316 * v(dtk)))
 bdet_b vblind det_b i = (v(vblind) - v(det_b)) / 100k
@@ -33,8 +33,8 @@ cdet_b det_b 0 2p
 cout out 0 1p
 
 * level sources; the hold's is cut off while the sample switch joins it to vint
-vvint vint 0 dc 2.05 ac 0
-vhold hold_src 0 dc 2.05 ac 0
+vvint vint 0 dc 2.25 ac 0
+vhold hold_src 0 dc 2.25 ac 0
 rhold hold_src hold 1
 
 .csparam vddd_value = {vddd}
@@ -48,7 +48,7 @@ set num_threads=1
 let two_pi_f = 2 * 3.141592653589793 * 10k
 set two_pi_f = $&two_pi_f
 echo "level i_dark i_active i_blind det_a det_b out c_vint_fast c_vint_slow c_hold c_joined_fast c_joined_slow" > blocks.txt
-foreach value 0.75 0.8 0.85 0.9 0.95 1.0 1.1 1.35 1.7 2.05
+foreach value 0.95 1.04 1.15 1.3 1.5 1.7 1.9 2.1 2.25 2.3
   alter @vvint[dc] = $value
   alter @vhold[dc] = $value
 
@@ -69,11 +69,11 @@ foreach value 0.75 0.8 0.85 0.9 0.95 1.0 1.1 1.35 1.7 2.05
   let result = i(vvint)
   set i_active = $&result
   alter @vdt[dc] = 0
-  alter @vblind[dc] = 3.002
+  alter @vblind[dc] = 3.402
   op
   let result = i(vvint)
   set i_blind = $&result
-  alter @vblind[dc] = 3.0
+  alter @vblind[dc] = 3.4
 
   * capacitance at vint with the hold open, each window
   alter @vvint[acmag] = 1
@@ -116,9 +116,9 @@ foreach value 0.75 0.8 0.85 0.9 0.95 1.0 1.1 1.35 1.7 2.05
 end
 
 * dark current below and above the range, for the clamps
-dc vvint 0.4 0.72 0.04
+dc vvint 0.5 0.92 0.03
 wrdata sweep_low.txt i(vvint)
-dc vvint 2.08 2.6 0.04
+dc vvint 2.33 2.81 0.04
 wrdata sweep_high.txt i(vvint)
 .endc
 .end

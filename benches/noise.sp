@@ -28,10 +28,10 @@ vvdd vdd 0 {vdd}
 rref_a vref_a_src vref_a 1k noisy=0
 vref_a vref_a_src 0 0.5
 rref_b vref_b_src vref_b 1k noisy=0
-vref_b vref_b_src 0 2.5
+vref_b vref_b_src 0 2.9
 rrst vrst_src vrst 1k noisy=0
-vrst vrst_src 0 2.05
-vblind vblind 0 3.0
+vrst vrst_src 0 2.25
+vblind vblind 0 3.4
 bdet_a det_a 0 i = v(det_a) / 100k
 bdet_b vblind det_b i = (v(vblind) - v(det_b)) / 100k
 cdet_a det_a 0 2p

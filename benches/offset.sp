@@ -8,14 +8,14 @@ vvdd vdd 0 {vdd}
 rref_a vref_a_src vref_a 1k
 vref_a vref_a_src 0 0.5
 rref_b vref_b_src vref_b 1k
-vref_b vref_b_src 0 2.5
-vblind vblind 0 3.0
+vref_b vref_b_src 0 2.9
+vblind vblind 0 3.4
 bdet_a det_a 0 i = v(det_a) / 100k
 bdet_b vblind det_b i = (v(vblind) - v(det_b)) / 100k
 cdet_a det_a 0 2p
 cdet_b det_b 0 2p
 * integration node held in mid-range
-vint vint 0 1.2
+vint vint 0 1.65
 
 .control
 set num_threads=1

@@ -18,7 +18,7 @@ xlvl_park vdd vddd vss park_l park parkb lvl
 vvss vss 0 0
 vvdd vdd 0 {vdd}
 vvddd vddd 0 {vddd}
-vrst vrst 0 2.0
+vrst vrst 0 2.25
 vrst_off rst 0 0
 vrstb_off rstb 0 {vdd}
 vpre_off pre 0 0
@@ -43,12 +43,12 @@ rlevel level vint 100meg
 
 .control
 set num_threads=1
-let levels = vector(7) * 0.2 + 0.8
+let levels = vector(7) * 0.2 + 1.05
 let steps = vector(14)
 let k = 0
 foreach window 0 1
   alterparam slow = $window
-  foreach value 0.8 1.0 1.2 1.4 1.6 1.8 2.0
+  foreach value 1.05 1.25 1.45 1.65 1.85 2.05 2.25
     alterparam level = $value
     reset
     tran 0.1n 300n
@@ -62,8 +62,8 @@ let fast = steps[0,6]
 let slow_steps = steps[7,13]
 
 * end-point lines over the range, against 1 V of full scale
-let line_fast = fast[0] + (fast[6] - fast[0]) * (levels - 0.8) / 1.2
-let line_slow = slow_steps[0] + (slow_steps[6] - slow_steps[0]) * (levels - 0.8) / 1.2
+let line_fast = fast[0] + (fast[6] - fast[0]) * (levels - 1.05) / 1.2
+let line_slow = slow_steps[0] + (slow_steps[6] - slow_steps[0]) * (levels - 1.05) / 1.2
 let step_inl_fast_pct = 0.1 * vecmax(abs(fast - line_fast))
 let step_inl_slow_pct = 0.1 * vecmax(abs(slow_steps - line_slow))
 let step_gain_diff_pct = 0.1 * abs((slow_steps[6] - slow_steps[0]) - (fast[6] - fast[0])) / 1.2

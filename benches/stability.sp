@@ -16,25 +16,25 @@ vvdd vdd 0 {vdd}
 rref_a vref_a_src vref_a 1k
 vref_a vref_a_src 0 0.5
 rref_b vref_b_src vref_b 1k
-vref_b vref_b_src 0 2.5
-vblind vblind 0 3.0
+vref_b vref_b_src 0 2.9
+vblind vblind 0 3.4
 bdet_a det_a 0 i = v(det_a) / 100k
 bdet_b vblind det_b i = (v(vblind) - v(det_b)) / 100k
 cdet_a det_a 0 2p
 cdet_b det_b 0 2p
 vint vint 0 {vint_level}
 
-.param ac_n=1 ac_p=0 vint_level=2.05
+.param ac_n=1 ac_p=0 vint_level=2.25
 
 .control
 set num_threads=1
 let pm_n = vector(3)
 let pm_p = vector(3)
-* both loops at the first level (vint 2.05 V) go to files for the datasheet plot
+* both loops at the first level (vint 2.25 V) go to files for the datasheet plot
 set wr_singlescale
 set wr_vecnames
 let k = 0
-foreach level 2.05 0.85 0.6
+foreach level 2.25 1.04 0.8
   alterparam vint_level = $level
   alterparam ac_n = 1
   alterparam ac_p = 0

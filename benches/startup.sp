@@ -8,15 +8,16 @@ vvdd vdd 0 pwl(0 0 {ramp_us * 1u} {vdd})
 rref_a vref_a_src vref_a 1k
 vref_a vref_a_src 0 0.5
 rref_b vref_b_src vref_b 1k
-vref_b vref_b_src 0 2.5
-vblind vblind 0 3.0
+vref_b vref_b_src 0 2.9
+* the blind detector's bias comes up with vdd, never ahead of it
+vblind vblind 0 pwl(0 0 {ramp_us * 1u} 3.4)
 bdet_a det_a 0 i = v(det_a) / 100k
 bdet_b vblind det_b i = (v(vblind) - v(det_b)) / 100k
 cdet_a det_a 0 2p
 cdet_b det_b 0 2p
 * integration node held at the reset level through the reset switch's resistance
 rint vint vrst 5k
-vrst vrst 0 2.05
+vrst vrst 0 2.25
 
 .param ramp_us=1
 .csparam t_stop={ramp_us * 1u + 100u}

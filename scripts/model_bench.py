@@ -161,7 +161,7 @@ def clamp_levels(sweep, low_edge, high_edge, current=CLAMP_CURRENT):
     return low, high
 
 
-def model_parameters(blocks, sweep, steps_fast, steps_slow, vrst=2.05, vblind=3.0):
+def model_parameters(blocks, sweep, steps_fast, steps_slow, vrst=2.25, vblind=3.4):
     params = {"vrst": vrst}
     g_dark = 1 / 100e3
     g_full = 1 / (100e3 * (1 - 0.0316 * DT_FULL_SCALE))
@@ -188,7 +188,7 @@ def model_parameters(blocks, sweep, steps_fast, steps_slow, vrst=2.05, vblind=3.
             params[f"{name}_{k}"] = value
     params["det_a"] = min(blocks, key=lambda row: abs(row["level"] - vrst))["det_a"]
     for k in range(STEP_LEVELS):
-        params[f"step_level_{k}"] = 0.8 + 0.2 * k
+        params[f"step_level_{k}"] = 1.05 + 0.2 * k
         params[f"step_fast_{k}"] = 1e-3 * steps_fast[k]
         params[f"step_slow_{k}"] = 1e-3 * steps_slow[k]
     low_edge = blocks[0]["level"]
