@@ -19,6 +19,10 @@ CLAMP_CURRENT = 40e-9
 LEVELS = 10
 STEP_LEVELS = 7
 
+# working range of vint: 103 % of full scale at cap low below the dark level
+RANGE_BOTTOM = 1.04
+RANGE_TOP = 2.25
+
 # (slow window, temperature step) of each line; the speed pin changes during line 2
 LINES = [(False, 0.0), (False, 0.0), (False, DT_FULL_SCALE), (True, 0.0), (True, DT_FULL_SCALE), (True, 0.0)]
 
@@ -197,6 +201,18 @@ def model_parameters(blocks, sweep, steps_fast, steps_slow, vrst=2.25, vblind=3.
     return params
 
 
+def capacitance_span(params, names=("c_vint_fast", "c_joined_fast"), bottom=RANGE_BOTTOM, top=RANGE_TOP):
+    """Largest less smallest capacitance over the levels inside the working range, per table."""
+    inside = [k for k in range(LEVELS) if bottom - 1e-9 <= params[f"level_{k}"] <= top + 1e-9]
+    if len(inside) < 2:
+        raise BenchError(f"only {len(inside)} levels inside {bottom} to {top} V")
+    spans = {}
+    for name in names:
+        values = [params[f"{name}_{k}"] for k in inside]
+        spans[name] = max(values) - min(values)
+    return spans
+
+
 def full_scale(outputs):
     """Each window's full scale, dark output less full-scale output."""
     return {window: outputs[dark] - outputs[bright] for window, (dark, bright) in FULL_SCALE_LINES.items()}
@@ -288,6 +304,12 @@ def main():
     print(f"sample_step_slow_top_mv = {1e3 * params[f'step_slow_{STEP_LEVELS - 1}']:.3f}")
     print(f"clamp_low_v = {params['clamp_low']:.3f}")
     print(f"clamp_high_v = {params['clamp_high']:.3f}")
+
+    # flatness of the 10 us window's capacitance over the working range
+    spans = capacitance_span(params)
+    print(f"c_span_open_ff = {1e15 * spans['c_vint_fast']:.3f}")
+    print(f"c_span_joined_ff = {1e15 * spans['c_joined_fast']:.3f}")
+    print(f"vint_capacitance_span_ff = {1e15 * max(spans.values()):.3f}")
 
 
 if __name__ == "__main__":

@@ -122,7 +122,7 @@ def plot_loops(folder, png, label):
     for axes in (gain_axes, phase_axes):
         axes.grid(True, which="both", alpha=0.3)
     gain_axes.legend(fontsize=8)
-    gain_axes.set_title(f"Injection loop gain, vint at 2.05 V\n{label}", fontsize=10)
+    gain_axes.set_title(f"Injection loop gain, vint at 2.25 V\n{label}", fontsize=10)
     finish(figure, png)
 
 

@@ -10,31 +10,37 @@ import model_bench as bench  # noqa: E402
 HEADER = " ".join(bench.BLOCK_COLUMNS)
 
 
-def block_rows(c_fast=190e-15, efficiency=1.0):
-    """Blocks as the deck prints them, for a channel with known parameters."""
+LEVELS = (0.95, 1.04, 1.15, 1.3, 1.5, 1.7, 1.9, 2.1, 2.25, 2.3)
+
+
+def block_rows(c_fast=190e-15, efficiency=1.0, c_rise=None):
+    """Blocks as the deck prints them, for a channel with known parameters.
+
+    c_rise maps a level to extra capacitance there, on the hold-open and joined tables."""
     g_dark = 1 / 100e3
     g_full = 1 / (100e3 * (1 - 0.0316 * bench.DT_FULL_SCALE))
     lines = [HEADER]
-    for level in (0.75, 0.8, 0.85, 0.9, 0.95, 1.0, 1.1, 1.35, 1.7, 2.05):
+    for level in LEVELS:
+        extra = (c_rise or {}).get(level, 0.0)
         i_dark = -1e-11
         i_active = i_dark - efficiency * 0.5 * (g_full - g_dark)
         i_blind = i_dark + efficiency * 0.002 / 100e3
         out = 0.98 * level + 0.87
-        values = [level, i_dark, i_active, i_blind, 0.5, 2.5, out, -c_fast + 70e-15, -1.1e-12, -70e-15, -c_fast,
-                  -1.2e-12]
+        values = [level, i_dark, i_active, i_blind, 0.5, 2.9, out, -c_fast + 70e-15 - extra, -1.1e-12, -70e-15,
+                  -c_fast - extra, -1.2e-12]
         lines.append(" ".join(f"{value:.6g}" for value in values))
     return "\n".join(lines) + "\n"
 
 
 def sweep():
-    # clamps that feed 100 nA per 0.1 V below 0.8 V and draw as much above 2.1 V
+    # clamps that feed 100 nA per 0.1 V below 0.9 V and draw as much above 2.35 V
     points = []
-    for k in range(9):
-        v = 0.4 + 0.04 * k
-        points.append((v, -1e-6 * max(0.0, 0.7 - v)))
-    for k in range(14):
-        v = 2.08 + 0.04 * k
-        points.append((v, 1e-6 * max(0.0, v - 2.1)))
+    for k in range(15):
+        v = 0.5 + 0.03 * k
+        points.append((v, -1e-6 * max(0.0, 0.9 - v)))
+    for k in range(13):
+        v = 2.33 + 0.04 * k
+        points.append((v, 1e-6 * max(0.0, v - 2.35)))
     return points
 
 
@@ -74,10 +80,11 @@ def test_parameters_of_a_known_channel(tmp_path):
     assert params["efficiency_blind_9"] == pytest.approx(1.0, abs=1e-6)
     assert params["c_joined_fast_3"] == pytest.approx(190e-15)
     assert params["c_vint_fast_3"] == pytest.approx(120e-15)
-    assert params["follower_out_9"] == pytest.approx(0.98 * 2.05 + 0.87)
+    assert params["follower_out_9"] == pytest.approx(0.98 * 2.3 + 0.87)
     assert params["step_fast_0"] == pytest.approx(-3e-3)
-    assert params["clamp_low"] == pytest.approx(0.64)
-    assert params["clamp_high"] == pytest.approx(2.16)
+    # 40 nA past each knee, on the sweep's grid
+    assert params["clamp_low"] == pytest.approx(0.86)
+    assert params["clamp_high"] == pytest.approx(2.33 + 0.04 * 2)
 
 
 def test_a_halved_efficiency_is_seen(tmp_path):
@@ -89,7 +96,7 @@ def test_a_halved_efficiency_is_seen(tmp_path):
 
 def test_garbled_blocks_fail(tmp_path):
     path = tmp_path / "blocks.txt"
-    text = block_rows().replace("1.35", "1.3x5", 1)
+    text = block_rows().replace("1.15", "1.1x5", 1)
     path.write_text(text)
     with pytest.raises((bench.BenchError, ValueError)):
         bench.read_blocks(path)
@@ -121,7 +128,7 @@ def test_steps_need_both_windows(tmp_path):
 def test_no_clamp_fails():
     flat = [(0.4 + 0.02 * k, 0.0) for k in range(110)]
     with pytest.raises(bench.BenchError):
-        bench.clamp_levels(flat, 0.85, 2.05)
+        bench.clamp_levels(flat, 0.95, 2.3)
 
 
 def test_worse_window_in_either_order():
@@ -160,3 +167,38 @@ def test_measures_must_all_be_printed():
     assert bench.read_measures(log, ["out_0", "valid_0"]) == {"out_0": 2.91, "valid_0": 1.8}
     with pytest.raises(bench.BenchError):
         bench.read_measures(log, ["out_0", "out_1"])
+
+
+def test_span_over_the_working_range_only(tmp_path):
+    path = tmp_path / "blocks.txt"
+    # 3 fF more at 1.15 V, and 20 fF at 0.95 V and 2.3 V, outside the range
+    path.write_text(block_rows(c_rise={1.15: 3e-15, 0.95: 20e-15, 2.3: 20e-15}))
+    steps = [-3.0] * bench.STEP_LEVELS
+    params = bench.model_parameters(bench.read_blocks(path), sweep(), steps, steps)
+    spans = bench.capacitance_span(params)
+    assert spans["c_vint_fast"] == pytest.approx(3e-15)
+    assert spans["c_joined_fast"] == pytest.approx(3e-15)
+
+
+def test_span_takes_the_larger_table_in_either_order(tmp_path):
+    params = {f"level_{k}": level for k, level in enumerate(LEVELS)}
+    for k in range(len(LEVELS)):
+        params[f"c_vint_fast_{k}"] = 120e-15 + (1e-15 if k == 3 else 0.0)
+        params[f"c_joined_fast_{k}"] = 190e-15 - (5e-15 if k == 6 else 0.0)
+    spans = bench.capacitance_span(params)
+    assert spans["c_vint_fast"] == pytest.approx(1e-15)
+    assert spans["c_joined_fast"] == pytest.approx(5e-15)
+    swapped = dict(params)
+    for k in range(len(LEVELS)):
+        swapped[f"c_vint_fast_{k}"], swapped[f"c_joined_fast_{k}"] = params[f"c_joined_fast_{k}"], params[f"c_vint_fast_{k}"]
+    spans = bench.capacitance_span(swapped)
+    assert spans["c_vint_fast"] == pytest.approx(5e-15)
+    assert spans["c_joined_fast"] == pytest.approx(1e-15)
+
+
+def test_span_needs_levels_inside_the_range():
+    params = {f"level_{k}": 0.5 + 0.01 * k for k in range(len(LEVELS))}
+    for k in range(len(LEVELS)):
+        params[f"c_vint_fast_{k}"] = params[f"c_joined_fast_{k}"] = 1e-13
+    with pytest.raises(bench.BenchError):
+        bench.capacitance_span(params)
