@@ -20,9 +20,13 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 850 -100 0 0 {name=CH model=cap_mim_m3_1 W=2.9
 C {lab_pin.sym} 850 -130 0 1 {name=l5 lab=hold}
 C {lab_pin.sym} 850 -70 0 1 {name=l6 lab=vss}
 T {CH, 3 units, in a column of their own between dummies} 810 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1150 -100 0 0 {name=CD model=cap_mim_m3_1 W=2.94 L=2.94 MF=54 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1150 -100 0 0 {name=CD model=cap_mim_m3_1 W=2.94 L=2.94 MF=50 spiceprefix=X}
 C {lab_pin.sym} 1150 -130 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 1150 -70 0 1 {name=l8 lab=vss}
-T {dummies: ring around the 9 x 6 array and its spare site, and beside CH} 1110 -40 0 0 0.2 0.2 {}
+T {dummies: ring around the 7 x 8 array and its spare site, and beside CH} 1110 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1450 -100 0 0 {name=CT model=cap_mim_m3_1 W=1.5 L=1.5 MF=2 spiceprefix=X}
+C {lab_pin.sym} 1450 -130 0 1 {name=l9 lab=cs}
+C {lab_pin.sym} 1450 -70 0 1 {name=l10 lab=vss}
+T {CS trim, 2 units of 1.5 x 1.5 um (0.285 of a unit each), centred on the array: steps of 0.4 % in the window ratio} 1410 -40 0 0 0.2 0.2 {}
 T {unit 2.94 x 2.94 um, 19.1 fF at tt} 250 -250 0 0 0.25 0.25 {}
 T {top plate c0 on the signal, bottom plate c1 on vss} 250 -220 0 0 0.25 0.25 {}

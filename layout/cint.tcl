@@ -6,6 +6,11 @@ set n_cf 5
 set n_cs 48
 set n_ch 3
 
+# Two trim units of CS, smaller than the others, sit point-symmetric about the array's
+# centre. They set the ratio of the windows in steps finer than one CS unit.
+set n_trim 2
+set trim 1.5
+
 # CH sits in a column of its own east of the array, between dummies, so that no plate or
 # track of vint or cs lies next to the hold. The main array holds CF and CS alone.
 set n_ch_main 0
@@ -103,10 +108,25 @@ lassign [extent metal4] x1 y1 x2 y2
 set plate [expr {($y2 - $y1) / 2}]
 save cint_unit
 
+# trim unit, cut the same way
+load cint_trim -silent
+box values 0 0 0 0
+sky130::sky130_fd_pr__cap_mim_m3_1_draw \
+    [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $trim l $trim]]
+lassign [extent mimcap] x1 y1 x2 y2
+set trim_x [expr {($x1 + $x2) / 2}]
+set trim_y [expr {($y1 + $y2) / 2}]
+box values [um [expr {$trim_x + $trim / 2.0 + 0.2}]] -3um [um [expr {$trim_x + $trim / 2.0 + 3}]] 3um
+erase via3
+erase metal4
+erase metal3
+property FIXED_BBOX ""
+save cint_trim
+
 # grid: an even number of columns split by the channel, rows near square, and a zone
 # of fast units centred on the middle rows
 set n_fast [expr {$n_cf + $n_ch_main}]
-set n_all [expr {$n_fast + $n_cs}]
+set n_all [expr {$n_fast + $n_cs + $n_trim}]
 set best {}
 for {set cols 4} {$cols <= $n_all} {incr cols 2} {
     set rows [expr {($n_all + $cols - 1) / $cols}]
@@ -275,7 +295,7 @@ proc linked {a b} {
     global kind left right
     lassign $a i1 j1
     lassign $b i2 j2
-    if {![info exists kind($i2,$j2)] || $kind($i1,$j1) ne "cs" || $kind($i2,$j2) ne "cs"} {
+    if {![info exists kind($i2,$j2)] || $kind($i1,$j1) ni {cs trim} || $kind($i2,$j2) ni {cs trim}} {
         return 0
     }
     if {$i1 == $i2 && [lsort -integer [list $j1 $j2]] eq [list $left $right]} {
@@ -288,7 +308,7 @@ proc joined {} {
     global kind
     set sites {}
     foreach key [array names kind] {
-        if {$kind($key) eq "cs"} {
+        if {$kind($key) in {cs trim}} {
             lappend sites [split $key ,]
         }
     }
@@ -307,6 +327,21 @@ proc joined {} {
     return [expr {[llength $reached] == [llength $sites]}]
 }
 
+
+# trim units beside the fast zone, in the middle rows, one on each side of the channel
+if {$n_trim} {
+    set below [expr {($rows - 1) / 2}]
+    set above [expr {$rows / 2}]
+    set trim_sites [list [list $below [expr {$left - 1}]] [list $above [expr {$right + 1}]]]
+    foreach site $trim_sites {
+        if {$kind([join $site ,]) ne "cs"} {
+            error "cint: trim site $site is not free"
+        }
+        set kind([join $site ,]) trim
+    }
+} else {
+    set trim_sites {}
+}
 
 # Sites left over become dummies where they pull the CS centroid least and leave the
 # CS units joined. A zone site comes first, because it sits beside the fast tracks.
@@ -361,7 +396,7 @@ for {set i 0} {$i < $rows} {incr i} {
     }
 }
 puts "cint: $rows x $cols units inside the ring"
-foreach {name sites} [list CF $cf_sites CS $cs_sites CH $ch_sites] {
+foreach {name sites} [list CF $cf_sites CS $cs_sites CH $ch_sites trim $trim_sites] {
     if {$sites eq {}} {
         continue
     }
@@ -377,6 +412,13 @@ set ymin [expr {[row_y -1] - $half - $margin}]
 set ymax [expr {[row_y $rows] + $half + $margin}]
 for {set i -1} {$i <= $rows} {incr i} {
     for {set j -1} {$j <= $cols} {incr j} {
+        if {[info exists kind($i,$j)] && $kind($i,$j) eq "trim"} {
+            set x [expr {[column_x $j] - $trim_x}]
+            set y [expr {[row_y $i] - $trim_y}]
+            box values [um $x] [um $y] [um $x] [um $y]
+            getcell cint_trim child 0 0 parent [um $x] [um $y]
+            continue
+        }
         set x [expr {[column_x $j] - $unit_x}]
         set y [expr {[row_y $i] - $unit_y}]
         box values [um $x] [um $y] [um $x] [um $y]
@@ -394,15 +436,23 @@ box values [um -$slot] [um [expr {$ymin + $margin}]] [um $slot] [um $ymax]
 erase metal3
 
 # cs jumpers, the bridge over the hold track and the exit to the south edge
-foreach site $cs_sites {
+# A jumper to a trim unit runs to its centre, over its smaller plate.
+proc reach {i j} {
+    global kind plate
+    return [expr {$kind($i,$j) eq "trim" ? 0 : $plate}]
+}
+
+foreach site [concat $cs_sites $trim_sites] {
     lassign $site i j
     set x [column_x $j]
     set y [row_y $i]
     if {$j != $left && [linked $site [list $i [expr {$j + 1}]]]} {
-        rect metal4 [expr {$x + $plate}] [expr {$y - $jumper / 2}] [expr {[column_x [expr {$j + 1}]] - $plate}] [expr {$y + $jumper / 2}]
+        rect metal4 [expr {$x + [reach $i $j]}] [expr {$y - $jumper / 2}] \
+            [expr {[column_x [expr {$j + 1}]] - [reach $i [expr {$j + 1}]]}] [expr {$y + $jumper / 2}]
     }
     if {[linked $site [list [expr {$i + 1}] $j]]} {
-        rect metal4 [expr {$x - $jumper / 2}] [expr {$y + $plate}] [expr {$x + $jumper / 2}] [expr {[row_y [expr {$i + 1}]] - $plate}]
+        rect metal4 [expr {$x - $jumper / 2}] [expr {$y + [reach $i $j]}] \
+            [expr {$x + $jumper / 2}] [expr {[row_y [expr {$i + 1}]] - [reach [expr {$i + 1}] $j]}]
     }
 }
 set i [bridge_row]
