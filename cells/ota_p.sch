@@ -9,11 +9,9 @@ C {iopin.sym} -200 -560 0 0 {name=p2 lab=vss}
 C {ipin.sym} -200 -520 0 0 {name=p3 lab=inp}
 C {ipin.sym} -200 -480 0 0 {name=p4 lab=inm}
 C {opin.sym} -200 -440 0 0 {name=p5 lab=out}
-C {ipin.sym} -200 -400 0 0 {name=p6 lab=vbp}
-C {ipin.sym} -200 -360 0 0 {name=p7 lab=vbpc}
-C {ipin.sym} -200 -320 0 0 {name=p8 lab=vbn}
-C {ipin.sym} -200 -280 0 0 {name=p9 lab=vbnc}
-T {folded cascode, NMOS input} -220 -700 0 0 0.4 0.4 {}
+C {ipin.sym} -200 -400 0 0 {name=p6 lab=vbn}
+C {ipin.sym} -200 -360 0 0 {name=p7 lab=vbnc}
+T {folded cascode, NMOS input, with its own PMOS bias} -220 -700 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 -500 0 0 {name=M1
 W=32
 L=16
@@ -72,9 +70,9 @@ C {lab_pin.sym} 1160 -470 0 1 {name=l11 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1160 -500 0 1 {name=l12 sig_type=std_logic lab=vss}
 T {input pair} 1220 -455 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1660 -500 0 0 {name=M4
-W=24
-L=8
-nf=6
+W=48
+L=4
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -86,14 +84,14 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {lab_pin.sym} 1680 -530 0 1 {name=l13 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1640 -500 0 0 {name=l14 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1640 -500 0 0 {name=l14 sig_type=std_logic lab=source_bias}
 C {lab_pin.sym} 1680 -470 0 1 {name=l15 sig_type=std_logic lab=f1}
 C {lab_pin.sym} 1680 -500 0 1 {name=l16 sig_type=std_logic lab=vdd}
-T {folding source: 6 PMOS units, 15 uA} 1740 -455 0 0 0.2 0.2 {}
+T {folding source: 12 fingers of 4/4, 15 uA, at a quarter of the bias cell's PMOS density for a low VDSAT} 1740 -455 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 -240 0 0 {name=M5
-W=24
-L=8
-nf=6
+W=48
+L=4
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -105,14 +103,14 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {lab_pin.sym} 120 -270 0 1 {name=l17 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 80 -240 0 0 {name=l18 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 80 -240 0 0 {name=l18 sig_type=std_logic lab=source_bias}
 C {lab_pin.sym} 120 -210 0 1 {name=l19 sig_type=std_logic lab=f2}
 C {lab_pin.sym} 120 -240 0 1 {name=l20 sig_type=std_logic lab=vdd}
 T {folding source} 180 -195 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 620 -240 0 0 {name=M6
-W=12
+W=24
 L=3
-nf=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -124,14 +122,14 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {lab_pin.sym} 640 -270 0 1 {name=l21 sig_type=std_logic lab=f1}
-C {lab_pin.sym} 600 -240 0 0 {name=l22 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 600 -240 0 0 {name=l22 sig_type=std_logic lab=cascode_bias}
 C {lab_pin.sym} 640 -210 0 1 {name=l23 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 640 -240 0 1 {name=l24 sig_type=std_logic lab=vdd}
-T {PMOS cascode, 3/12, 5 uA: longer than 2 for gain at -20 C, shorter than 4 for phase margin at ff_hot} 700 -195 0 0 0.2 0.2 {}
+T {PMOS cascode, 24/3: wide for a low VDSAT, so out can reach 2.25 V at ff_hot on 3.15 V; 3 long for gain at -20 C and phase margin at ff_hot} 700 -195 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1140 -240 0 0 {name=M7
-W=12
+W=24
 L=3
-nf=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -143,7 +141,7 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {lab_pin.sym} 1160 -270 0 1 {name=l25 sig_type=std_logic lab=f2}
-C {lab_pin.sym} 1120 -240 0 0 {name=l26 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 1120 -240 0 0 {name=l26 sig_type=std_logic lab=cascode_bias}
 C {lab_pin.sym} 1160 -210 0 1 {name=l27 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1160 -240 0 1 {name=l28 sig_type=std_logic lab=vdd}
 T {PMOS cascode} 1220 -195 0 0 0.2 0.2 {}
@@ -227,3 +225,98 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1660 20 0 0 {name=C1 model=cap_mim_m3_1 W=30 L
 C {lab_pin.sym} 1660 -10 0 1 {name=l45 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1660 50 0 1 {name=l46 sig_type=std_logic lab=vss}
 T {18 pF on the gate of MPI: the blind node pole is lower, so the crossing is too} 1740 65 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 280 0 0 {name=M12
+W=4
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 120 250 0 1 {name=l47 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 80 280 0 0 {name=l48 sig_type=std_logic lab=source_bias}
+C {lab_pin.sym} 120 310 0 1 {name=l49 sig_type=std_logic lab=source_bias}
+C {lab_pin.sym} 120 280 0 1 {name=l50 sig_type=std_logic lab=vdd}
+T {diode for the folding sources, a twelfth of one at 1.25 uA} 180 325 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 280 0 0 {name=M13
+W=2
+L=16
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 640 250 0 1 {name=l51 sig_type=std_logic lab=source_bias}
+C {lab_pin.sym} 600 280 0 0 {name=l52 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 640 310 0 1 {name=l53 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 640 280 0 1 {name=l54 sig_type=std_logic lab=vss}
+T {half an NMOS unit, 1.25 uA} 700 325 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1140 280 0 0 {name=M14
+W=1
+L=6
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1160 250 0 1 {name=l55 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1120 280 0 0 {name=l56 sig_type=std_logic lab=cascode_bias}
+C {lab_pin.sym} 1160 310 0 1 {name=l57 sig_type=std_logic lab=replica}
+C {lab_pin.sym} 1160 280 0 1 {name=l58 sig_type=std_logic lab=vdd}
+T {triode top, 1/6: holds the fold nodes about 1.8 VDSAT of the folding sources under vdd} 1220 325 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1660 280 0 0 {name=M15
+W=6
+L=3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1680 250 0 1 {name=l59 sig_type=std_logic lab=replica}
+C {lab_pin.sym} 1640 280 0 0 {name=l60 sig_type=std_logic lab=cascode_bias}
+C {lab_pin.sym} 1680 310 0 1 {name=l61 sig_type=std_logic lab=cascode_bias}
+C {lab_pin.sym} 1680 280 0 1 {name=l62 sig_type=std_logic lab=vdd}
+T {replica of the PMOS cascode at a quarter of its current} 1740 325 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 540 0 0 {name=M16
+W=2
+L=16
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 120 510 0 1 {name=l63 sig_type=std_logic lab=cascode_bias}
+C {lab_pin.sym} 80 540 0 0 {name=l64 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 120 570 0 1 {name=l65 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120 540 0 1 {name=l66 sig_type=std_logic lab=vss}
+T {half an NMOS unit} 180 585 0 0 0.2 0.2 {}
