@@ -7,7 +7,7 @@
 
 xbias vdd vss vbp vbpc vbn vbnc bias
 xota_n vdd vss vref_a det_a gn vbp vbpc vbn vbnc ota_n
-xota_p vdd vss vref_b det_b gp vbp vbpc vbn vbnc ota_p
+xota_p vdd vss vref_b det_b gp vbn vbnc ota_p
 xinj vss det_a det_b gn gp vcn vcp vint inj
 xclamp vdd vss det_a gp vclamp vcn vcp vbp vbn clamp
 vmeter vint vclamp 0
