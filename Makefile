@@ -126,6 +126,7 @@ DATASHEET_CELL_LABEL ?= $(DATASHEET_LABEL)
 datasheet: setup
 	$(PYTHON) scripts/datasheet_rows.py --out doc/datasheet_rows.rst \
 	  --channel signoff/haibdi.toml $(DATASHEET_RUN)/spec/values.csv "$(DATASHEET_LABEL)" \
+	  --supply $(DATASHEET_RUN)/spec/frame \
 	  $(foreach cell,$(DATASHEET_CELLS),--block signoff/$(cell).toml $(SIM)/$(cell)/spec/values.csv "$(DATASHEET_CELL_LABEL)")
 	$(PYTHON) scripts/plot_datasheet.py noise $(DATASHEET_NOISE) doc/noise.png "$(DATASHEET_LABEL), noise at tt"
 	$(PYTHON) scripts/plot_datasheet.py loop $(DATASHEET_LOOP) doc/loop_gain.png "$(DATASHEET_LABEL), stability at tt"

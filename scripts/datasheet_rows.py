@@ -15,11 +15,19 @@ CSV_HEADER = ["row", "where", "value", "unit", "netlist"]
 
 # the project's command benches and what they simulate
 COMMAND_SOURCES = {
-    "frame": "extracted core; supply with the sequencer's cells",
+    "frame": "extracted core, sequencer in d_cosim",
     "model": "model against extracted core",
     "logic": "RTL and model in Icarus",
     "flow": "OpenROAD flow",
 }
+
+# figures of a command bench that come from another simulation than the rest of it
+FIGURE_SOURCES = {
+    "frame.supply_ua": "extracted core with the sequencer's cells",
+}
+
+# the frame bench's supply on d_cosim, printed at every corner; vddd's logic is left out
+SUPPLY_FIGURE = "supply_cosim_ua"
 
 
 class DatasheetError(ValueError):
@@ -81,6 +89,8 @@ def has_layout(config):
 
 
 def source_of(spec, bench, config, path):
+    if spec.get("figure") in FIGURE_SOURCES:
+        return FIGURE_SOURCES[spec["figure"]]
     if bench.get("deck"):
         words = "extracted core" if has_layout(config) else "schematic"
         if spec.get("samples"):
@@ -275,6 +285,43 @@ def table(rows, typical, sources):
     return "\n".join(lines) + "\n"
 
 
+def read_supply(folder, corners):
+    """The frame bench's d_cosim supply figure from each corner's command log."""
+    values = {}
+    for corner in corners:
+        path = Path(folder) / corner / "command.log"
+        try:
+            text = path.read_text()
+        except OSError as error:
+            raise DatasheetError(f"cannot read {path}: {error.strerror}") from None
+        found = re.findall(rf"^{SUPPLY_FIGURE} = (\S+)$", text, re.M)
+        if len(found) != 1:
+            raise DatasheetError(f"{path} prints {SUPPLY_FIGURE} {len(found)} times, expected once")
+        try:
+            value = float(found[0])
+        except ValueError:
+            raise DatasheetError(f"{path}: {SUPPLY_FIGURE} {found[0]!r} is not a number") from None
+        if not math.isfinite(value) or value <= 0:
+            raise DatasheetError(f"{path}: {SUPPLY_FIGURE} of {found[0]} uA")
+        values[corner] = value
+    return values
+
+
+def supply_table(values, label):
+    lines = [
+        "",
+        ".. list-table:: Supply current at each corner, frame bench with the sequencer in d_cosim",
+        "   :header-rows: 1",
+        "",
+        "   * - Corner",
+        "     - vdd and vddd (uA)",
+        "     - Run",
+    ]
+    for corner, value in values.items():
+        lines += [f"   * - {escape(corner)}", f"     - {value:.1f}", f"     - {escape(label)}"]
+    return "\n".join(lines) + "\n"
+
+
 def typical_corner(config, path):
     for corner in config["corner"]:
         if corner.get("process") == "tt":
@@ -282,8 +329,9 @@ def typical_corner(config, path):
     raise DatasheetError(f"{path} has no typical corner")
 
 
-def build(channel, blocks, root="."):
+def build(channel, blocks, root=".", supply=None):
     rows, sources, typical = [], [], None
+    supply_values = None
     runs = [(channel, False)] + [(one, True) for one in blocks]
     for (config_path, values_path, label), is_block in runs:
         block = Path(config_path).stem if is_block else None
@@ -295,7 +343,13 @@ def build(channel, blocks, root="."):
         typical = corner
         rows += own
         sources.append(f"{' and '.join(config['files'])} with {values_path}")
-    return table(rows, typical, sources)
+        if supply is not None and not is_block:
+            supply_values = read_supply(supply, [corner["name"] for corner in config["corner"]])
+            sources.append(f"{supply}/CORNER/command.log")
+    text = table(rows, typical, sources)
+    if supply_values is not None:
+        text += supply_table(supply_values, channel[2])
+    return text
 
 
 def main(argv):
@@ -305,11 +359,13 @@ def main(argv):
     parser.add_argument("--block", nargs=3, action="append", default=[],
                         metavar=("CONFIG", "VALUES", "LABEL"), help="a drawn cell's run, likewise")
     parser.add_argument("--root", default=".", help="folder that includes are relative to")
+    parser.add_argument("--supply", metavar="FRAME_RUN",
+                        help="the channel run's frame folder, whose corners' command logs give the supply")
     parser.add_argument("--out", required=True, help="RST file to write")
     arguments = parser.parse_args(argv[1:])
 
     try:
-        text = build(arguments.channel, arguments.block, arguments.root)
+        text = build(arguments.channel, arguments.block, arguments.root, arguments.supply)
         Path(arguments.out).write_text(text)
     except (DatasheetError, OSError) as error:
         print(f"datasheet_rows: {error}", file=sys.stderr)

@@ -13,14 +13,15 @@ BLOCK = CASES / "datasheet_block.toml"
 LABEL = "signoff run on commit 0000000"
 
 
-def run(tmp_path, channel_csv, block_csv=CASES / "datasheet_block.csv"):
+def run(tmp_path, channel_csv, block_csv=CASES / "datasheet_block.csv", supply=None):
     out = tmp_path / "rows.rst"
+    extra = ["--supply", str(supply)] if supply else []
     code = datasheet_rows.main([
         "datasheet_rows", "--root", str(ROOT),
         "--channel", str(CHANNEL), str(channel_csv), LABEL,
         "--block", str(BLOCK), str(block_csv), "cell run",
         "--out", str(out),
-    ])
+    ] + extra)
     return code, out
 
 
@@ -134,3 +135,44 @@ max = 400
 """)
     with pytest.raises(datasheet_rows.DatasheetError, match="no source"):
         datasheet_rows.read_rows(config, LABEL, None, ROOT)
+
+
+# sources by figure, and the supply at each corner
+
+def test_supply_row_names_the_cells(tmp_path):
+    code, out = run(tmp_path, CASES / "datasheet_channel.csv")
+    assert code == 0
+    rows = table(out)
+    assert rows["supply_current"][5] == "extracted core with the sequencer's cells"
+    assert rows["swing"][5] == "extracted core"
+
+
+def supply_folder(tmp_path, values):
+    for corner, text in values.items():
+        folder = tmp_path / "frame" / corner
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(text)
+    return tmp_path / "frame"
+
+
+def test_supply_at_each_corner(tmp_path):
+    code, out = run(tmp_path, CASES / "datasheet_channel.csv", supply=CASES / "datasheet_frame")
+    assert code == 0
+    rows = table(out)
+    assert rows["tt"][1:] == ["91.3", LABEL]
+    assert rows["ss_cold"][1] == "64.5"
+    assert rows["ff_hot"][1] == "137.0"
+    assert "Supply current at each corner" in out.read_text()
+
+
+@pytest.mark.parametrize("logs", [
+    {"tt": "supply_cosim_ua = 90\n", "ss_cold": "supply_cosim_ua = 60\n"},
+    {"tt": "supply_cosim_ua = 90\n", "ss_cold": "supply_cosim_ua = 60\n", "ff_hot": "supply_cosim_ua = 9x\n"},
+    {"tt": "supply_cosim_ua = 90\nsupply_cosim_ua = 91\n", "ss_cold": "supply_cosim_ua = 60\n",
+     "ff_hot": "supply_cosim_ua = 130\n"},
+    {"tt": "supply_ua = 90\n", "ss_cold": "supply_cosim_ua = 60\n", "ff_hot": "supply_cosim_ua = 130\n"},
+    {"tt": "supply_cosim_ua = -90\n", "ss_cold": "supply_cosim_ua = 60\n", "ff_hot": "supply_cosim_ua = 130\n"},
+])
+def test_missing_or_garbled_supply_fails(tmp_path, logs):
+    code, _ = run(tmp_path, CASES / "datasheet_channel.csv", supply=supply_folder(tmp_path, logs))
+    assert code == 1

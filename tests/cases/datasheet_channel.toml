@@ -35,6 +35,13 @@ figure = "clamp.leak_change_pa"
 max = 10
 unit = "pA"
 
+[[spec]]
+name = "supply_current"
+figure = "frame.supply_ua"
+max = 120
+unit = "uA"
+corners = ["tt"]
+
 [[cell]]
 name = "ota"
 layout = "build/layout/ota.gds"
