@@ -87,6 +87,25 @@ def inl_curve_pct(currents, outputs):
             for current, out in zip(currents, outputs)]
 
 
+def inl_difference_pct(model_currents, model_outputs, currents, outputs):
+    """Largest difference of the INL curves at the transistors' levels, each against its own end points.
+
+    The model's curve is read at each level by linear interpolation between its own levels."""
+    if min(currents) < model_currents[0] - 1e-15 or max(currents) > model_currents[-1] + 1e-15:
+        raise RecordError("the transistors' levels lie outside the model's curve")
+    sampled = []
+    for current in currents:
+        k = 0
+        while k < len(model_currents) - 2 and current > model_currents[k + 1]:
+            k += 1
+        span = model_currents[k + 1] - model_currents[k]
+        weight = (current - model_currents[k]) / span
+        sampled.append(model_outputs[k] + weight * (model_outputs[k + 1] - model_outputs[k]))
+    model_inl = inl_curve_pct(currents, sampled)
+    transistor_inl = inl_curve_pct(currents, outputs)
+    return max(abs(m - t) for m, t in zip(model_inl, transistor_inl))
+
+
 def transistor_points(log_path):
     found = hm.parse_log(hm.read_log(log_path))
     points = {}
@@ -116,6 +135,10 @@ def transfer(params_path, result_path, plot_path, linearity_log=None, label="mod
             currents, outputs = points[window]
             report.append(f"{window} transistors: INL {hm.endpoint_inl_pct(currents, outputs):.3f} % FS "
                           f"over {len(currents)} levels")
+            model_currents, model_outputs, _ = curves[window]
+            difference = inl_difference_pct(model_currents, model_outputs, currents, outputs)
+            report.append(f"{window} model against transistors at their {len(currents)} levels: "
+                          f"INL differs by at most {difference:.3f} % FS")
     Path(result_path).write_text("\n".join(report) + "\n")
     print("\n".join(report))
     plot_transfer(curves, points, plot_path, label)

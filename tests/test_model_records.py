@@ -64,3 +64,26 @@ def test_frame_has_its_speed_change():
     assert not lines[records.SPEED_CHANGE_LINE - 1][0]
     assert lines[records.SPEED_CHANGE_LINE][0]
     assert not lines[0][0]
+
+
+def test_inl_difference_at_the_transistors_levels():
+    model_currents = [20e-9 * k / 100 for k in range(101)]
+    # model bowed by 5 mV in the middle, on a 1 V swing
+    model_outputs = [2.25 - 1.0 * c / 20e-9 - 0.005 * (1 - (2 * c / 20e-9 - 1) ** 2) for c in model_currents]
+    currents = [4e-9 * k for k in range(6)]
+    straight = [2.25 - 1.0 * c / 20e-9 for c in currents]
+    difference = records.inl_difference_pct(model_currents, model_outputs, currents, straight)
+    # at 8 and 12 nA the bow is 0.005 x 0.96 of the swing
+    assert difference == pytest.approx(0.48, rel=1e-3)
+    # the same bow in the transistors leaves no difference, whichever side carries it
+    bowed = [2.25 - 1.0 * c / 20e-9 - 0.005 * (1 - (2 * c / 20e-9 - 1) ** 2) for c in currents]
+    assert records.inl_difference_pct(model_currents, model_outputs, currents, bowed) == pytest.approx(0, abs=1e-9)
+    assert records.inl_difference_pct(model_currents, [2.25 - c / 20e-9 for c in model_currents],
+                                      currents, bowed) == pytest.approx(0.48, rel=1e-3)
+
+
+def test_inl_difference_needs_levels_inside_the_curve():
+    model_currents = [20e-9 * k / 100 for k in range(101)]
+    model_outputs = [2.25 - c / 20e-9 for c in model_currents]
+    with pytest.raises(records.RecordError):
+        records.inl_difference_pct(model_currents, model_outputs, [0.0, 10e-9, 30e-9], [2.25, 1.75, 0.75])
