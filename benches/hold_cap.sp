@@ -3,6 +3,7 @@
 * Each copy drives its hold from a source with 1 V of ac at 100 kHz. The sample and
 * pre-charge switches sit open as while a sample is held, their gates held by their
 * level shifters. vint is ac ground, as the integrator is while it integrates.
+* sf_gate_range_ff leaves out 1.0 V, which lies below the range.
 
 .include "$ROOT/build/bias.spice"
 
@@ -38,12 +39,13 @@ vvint_joined vint_joined 0 dc 1.65 ac 1
 
 .control
 set num_threads=1
-let levels = vector(15) * 0.1 + 1.0
-let hold_ff = vector(15)
-let gate_ff = vector(15)
-let joined_ff = vector(15)
+let levels = vector(16)
+let hold_ff = vector(16)
+let gate_ff = vector(16)
+let joined_ff = vector(16)
 let index = 0
-foreach level 1.0 1.1 1.2 1.3 1.4 1.5 1.6 1.7 1.8 1.9 2.0 2.1 2.2 2.3 2.4
+foreach level 1.0 1.04 1.1 1.2 1.3 1.4 1.5 1.6 1.7 1.8 1.9 2.0 2.1 2.2 2.3 2.4
+  let levels[index] = $level
   alter vhold dc = $level
   alter vhold_gate dc = $level
   alter vvint_joined dc = $level
@@ -56,8 +58,9 @@ end
 let hold_nonmim_ff = vecmax(hold_ff)
 let hold_spread_ff = vecmax(hold_ff) - vecmin(hold_ff)
 let sf_gate_ff = vecmax(gate_ff)
+let sf_gate_range_ff = vecmax(gate_ff[1,15])
 let hold_joined_ff = vecmax(joined_ff)
 print levels hold_ff gate_ff joined_ff
-print hold_nonmim_ff hold_spread_ff sf_gate_ff hold_joined_ff
+print hold_nonmim_ff hold_spread_ff sf_gate_ff sf_gate_range_ff hold_joined_ff
 .endc
 .end

@@ -59,7 +59,7 @@ C {lab_pin.sym} 1120 -330 0 1 {name=l7 lab=out}
 C {lab_pin.sym} 1080 -300 0 0 {name=l8 lab=ls}
 C {lab_pin.sym} 1120 -270 0 1 {name=l9 lab=vss}
 C {lab_pin.sym} 1120 -300 0 1 {name=l10 lab=out}
-T {20 fingers of 2/1: 8.5 uA, VSG 1.07 V} 1220 -320 0 0 0.2 0.2 {}
+T {20 fingers of 2/1: 8.6 uA} 1220 -320 0 0 0.2 0.2 {}
 T {L 1 because the L 0.5 bin bows the transfer by 0.5 mV} 1220 -295 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 -500 0 0 {name=MSB
 W=22
@@ -176,9 +176,9 @@ C {lab_pin.sym} 1880 100 0 0 {name=l32 lab=vbn}
 C {lab_pin.sym} 1920 130 0 1 {name=l33 lab=vss}
 C {lab_pin.sym} 1920 100 0 1 {name=l34 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 200 0 0 {name=MK
-W=60
+W=120
 L=2
-nf=15
+nf=30
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -193,8 +193,8 @@ C {lab_pin.sym} 320 170 0 1 {name=l35 lab=ls}
 C {lab_pin.sym} 280 200 0 0 {name=l36 lab=vbk}
 C {lab_pin.sym} 320 230 0 1 {name=l37 lab=sk}
 C {lab_pin.sym} 320 200 0 1 {name=l38 lab=vss}
-T {sink, 15 fingers of 4/2 over 3 of 5/2 (MKB), 3 times MKD: 3.5 uA} 420 180 0 0 0.2 0.2 {}
-T {the self-cascode keeps its output conductance low down to ls 0.2 V} 420 205 0 0 0.2 0.2 {}
+T {sink, 30 fingers of 4/2 over 3 of 5/2 (MKB), 3 times MKD: 3.2 uA} 420 180 0 0 0.2 0.2 {}
+T {a wide top and the self-cascode keep its output conductance low down to ls 0.2 V} 420 205 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 400 0 0 {name=MKB
 W=15
 L=2
@@ -252,9 +252,9 @@ C {lab_pin.sym} 1120 230 0 1 {name=l49 lab=vbk}
 C {lab_pin.sym} 1120 200 0 1 {name=l50 lab=vdd}
 T {copy of MB and MBB: 1.1 uA into the sink's diode} 1220 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 400 0 0 {name=MKD
-W=20
+W=40
 L=2
-nf=5
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -269,7 +269,7 @@ C {lab_pin.sym} 1120 370 0 1 {name=l51 lab=vbk}
 C {lab_pin.sym} 1080 400 0 0 {name=l52 lab=vbk}
 C {lab_pin.sym} 1120 430 0 1 {name=l53 lab=skd}
 C {lab_pin.sym} 1120 400 0 1 {name=l54 lab=vss}
-T {sink's diode, 5 fingers of 4/2 over one of 5/2} 1220 380 0 0 0.2 0.2 {}
+T {sink's diode, 10 fingers of 4/2 over one of 5/2} 1220 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 600 0 0 {name=MKDB
 W=5
 L=2
