@@ -12,8 +12,28 @@ cout out 0 1p
 * full-scale steps for the transient: down at 1 us, back up at 3 us
 vhold hold 0 dc 1.65 pwl(0 2.25 1u 2.25 1.01u 1.25 3u 1.25 3.01u 2.25)
 
+* A second copy holds a sample of the previous line on CH, then takes the pre-charge
+* to vrst for two cycles from 1 us. The hold floats from 1.2 us, and the sample switch
+* would close on it one cycle later. The follower must have settled by the release, or
+* the overlap of MLS to out lifts the hold by an amount that depends on that sample.
+.param previous = 1.04
+vvddd vddd 0 {vddd}
+vrst vrst 0 2.25
+vprevious vint_pre 0 {previous}
+xsh_pre vdd vss vint_pre hold_pre vrst smp smpb pre preb sh
+xsf_pre vdd vss hold_pre out_pre vbn sf
+xch hold_pre vss sky130_fd_pr__cap_mim_m3_1 W=2.94 L=2.94 MF=3 m=3
+cout_pre out_pre 0 1p
+xlvl_smp vdd vddd vss smp_l smp smpb lvl
+xlvl_pre vdd vddd vss pre_l pre preb lvl
+vsmp smp_src 0 pwl(0 {vddd} 0.9u {vddd} 0.901u 0)
+rsmp smp_src smp_l 2k
+vpre pre_src 0 pwl(0 0 1u 0 1.001u {vddd} 1.2u {vddd} 1.201u 0)
+rpre pre_src pre_l 2k
+
 .control
 set num_threads=1
+let held = vector(2)
 
 * transfer over and beyond the range
 dc vhold 0.6 3.1 0.01
@@ -71,5 +91,20 @@ meas tran rise_done when rise_error = 1m fall = last from = 3u to = 5u
 let settle_fall_us = 1e6 * (fall_done - 1u)
 let settle_rise_us = 1e6 * (rise_done - 3u)
 print settle_fall_us settle_rise_us
+
+* hold after the pre-charge, one cycle after its release, from a full-scale and a dark sample
+alterparam previous = 1.04
+reset
+tran 0.5n 1.4u
+meas tran hold_after_full find v(hold_pre) at = 1.3u
+let held[0] = hold_after_full
+alterparam previous = 2.25
+reset
+tran 0.5n 1.4u
+meas tran hold_after_dark find v(hold_pre) at = 1.3u
+let held[1] = hold_after_dark
+let lift_dark_mv = 1000 * (held[1] - 2.25)
+let lift_memory_mv = 1000 * (held[0] - held[1])
+print lift_dark_mv lift_memory_mv
 .endc
 .end

@@ -28,7 +28,7 @@ C {lab_pin.sym} 280 -300 0 0 {name=l2 lab=hold}
 C {lab_pin.sym} 320 -270 0 1 {name=l3 lab=ls}
 C {lab_pin.sym} 320 -300 0 1 {name=l4 lab=ls}
 T {level shifter, 4 fingers of 10/0.5 in its own p-well over deep n-well, body on ls} 420 -320 0 0 0.2 0.2 {}
-T {VGS 0.78 V at ss and -20 C, 60 mV under L 1, so ls keeps 0.24 V at the bottom of the range} 420 -295 0 0 0.2 0.2 {}
+T {VGS 0.79 V at ss and -20 C, 60 mV under L 1, so ls keeps 0.25 V at the bottom of the range} 420 -295 0 0 0.2 0.2 {}
 T {drain on out: its overlap to the drain follows the hold} 420 -270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 300 -100 0 0 {name=DPW
 model=model__parasitic__diode_pw2dn
@@ -59,12 +59,12 @@ C {lab_pin.sym} 1120 -330 0 1 {name=l7 lab=out}
 C {lab_pin.sym} 1080 -300 0 0 {name=l8 lab=ls}
 C {lab_pin.sym} 1120 -270 0 1 {name=l9 lab=vss}
 C {lab_pin.sym} 1120 -300 0 1 {name=l10 lab=out}
-T {20 fingers of 2/1: 8.6 uA} 1220 -320 0 0 0.2 0.2 {}
+T {20 fingers of 2/1: 16 uA} 1220 -320 0 0 0.2 0.2 {}
 T {L 1 because the L 0.5 bin bows the transfer by 0.5 mV} 1220 -295 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 -500 0 0 {name=MSB
-W=22
+W=36
 L=4
-nf=11
+nf=18
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -79,11 +79,11 @@ C {lab_pin.sym} 1120 -530 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 1080 -500 0 0 {name=l12 lab=vbs}
 C {lab_pin.sym} 1120 -470 0 1 {name=l13 lab=ss}
 C {lab_pin.sym} 1120 -500 0 1 {name=l14 lab=vdd}
-T {self-cascode bottom, 11 fingers of 2/4} 1220 -520 0 0 0.2 0.2 {}
+T {self-cascode bottom} 1220 -520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 -100 0 0 {name=MS
-W=88
+W=144
 L=4
-nf=22
+nf=36
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -98,9 +98,11 @@ C {lab_pin.sym} 1120 -130 0 1 {name=l15 lab=ss}
 C {lab_pin.sym} 1080 -100 0 0 {name=l16 lab=vbs}
 C {lab_pin.sym} 1120 -70 0 1 {name=l17 lab=out}
 C {lab_pin.sym} 1120 -100 0 1 {name=l18 lab=vdd}
-T {22 fingers of 4/4, 11 times MB: 12 uA into out for MF and MLS} 1220 -120 0 0 0.2 0.2 {}
-T {L 4 because the L 2 bin leaks 6 % of its current to the well by impact ionisation at 2 V} 1220 -95 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1900 -500 0 0 {name=MBB
+T {36 fingers of 4/4 over 18 of 2/4 (MSB), 18 times MB: 19 uA into out for MF and MLS} 1220 -120 0 0 0.2 0.2 {}
+T {Sized for out to settle from a full-scale step within the two-cycle pre-charge at ss and -20 C.} 1220 -95 0 0 0.2 0.2 {}
+T {Any slower, and the overlap of MLS to out lifts the released hold by up to 80 mV.} 1220 -70 0 0 0.2 0.2 {}
+T {L 4 because the L 2 bin leaks 6 % of its current to the well by impact ionisation at 2 V} 1220 -45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2700 -500 0 0 {name=MBB
 W=2
 L=4
 nf=1
@@ -114,12 +116,12 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 1920 -530 0 1 {name=l19 lab=vdd}
-C {lab_pin.sym} 1880 -500 0 0 {name=l20 lab=vbs}
-C {lab_pin.sym} 1920 -470 0 1 {name=l21 lab=sb}
-C {lab_pin.sym} 1920 -500 0 1 {name=l22 lab=vdd}
-T {self-cascode bottom, 2/4} 2020 -520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1900 -300 0 0 {name=MB
+C {lab_pin.sym} 2720 -530 0 1 {name=l19 lab=vdd}
+C {lab_pin.sym} 2680 -500 0 0 {name=l20 lab=vbs}
+C {lab_pin.sym} 2720 -470 0 1 {name=l21 lab=sb}
+C {lab_pin.sym} 2720 -500 0 1 {name=l22 lab=vdd}
+T {self-cascode bottom, 2/4} 2820 -520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2700 -300 0 0 {name=MB
 W=8
 L=4
 nf=2
@@ -133,12 +135,12 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 1920 -330 0 1 {name=l23 lab=sb}
-C {lab_pin.sym} 1880 -300 0 0 {name=l24 lab=vbs}
-C {lab_pin.sym} 1920 -270 0 1 {name=l25 lab=vbs}
-C {lab_pin.sym} 1920 -300 0 1 {name=l26 lab=vdd}
-T {local diode, 2 fingers of 4/4} 2020 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1900 -100 0 0 {name=MN
+C {lab_pin.sym} 2720 -330 0 1 {name=l23 lab=sb}
+C {lab_pin.sym} 2680 -300 0 0 {name=l24 lab=vbs}
+C {lab_pin.sym} 2720 -270 0 1 {name=l25 lab=vbs}
+C {lab_pin.sym} 2720 -300 0 1 {name=l26 lab=vdd}
+T {local diode, 2 fingers of 4/4} 2820 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2700 -100 0 0 {name=MN
 W=4
 L=16
 nf=1
@@ -152,12 +154,12 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 1920 -130 0 1 {name=l27 lab=vbs}
-C {lab_pin.sym} 1880 -100 0 0 {name=l28 lab=vbn}
-C {lab_pin.sym} 1920 -70 0 1 {name=l29 lab=sn}
-C {lab_pin.sym} 1920 -100 0 1 {name=l30 lab=vss}
-T {two of the bias cell's 4/16 units in series: 1.1 uA} 2020 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1900 100 0 0 {name=MNB
+C {lab_pin.sym} 2720 -130 0 1 {name=l27 lab=vbs}
+C {lab_pin.sym} 2680 -100 0 0 {name=l28 lab=vbn}
+C {lab_pin.sym} 2720 -70 0 1 {name=l29 lab=sn}
+C {lab_pin.sym} 2720 -100 0 1 {name=l30 lab=vss}
+T {two of the bias cell's 4/16 units in series: 1.1 uA} 2820 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2700 100 0 0 {name=MNB
 W=4
 L=16
 nf=1
@@ -171,10 +173,10 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 1920 70 0 1 {name=l31 lab=sn}
-C {lab_pin.sym} 1880 100 0 0 {name=l32 lab=vbn}
-C {lab_pin.sym} 1920 130 0 1 {name=l33 lab=vss}
-C {lab_pin.sym} 1920 100 0 1 {name=l34 lab=vss}
+C {lab_pin.sym} 2720 70 0 1 {name=l31 lab=sn}
+C {lab_pin.sym} 2680 100 0 0 {name=l32 lab=vbn}
+C {lab_pin.sym} 2720 130 0 1 {name=l33 lab=vss}
+C {lab_pin.sym} 2720 100 0 1 {name=l34 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 200 0 0 {name=MK
 W=120
 L=2
