@@ -1,16 +1,19 @@
-* clamp: current of the vint clamps over the working range, and where they take hold
+* clamp: current of the vint clamps over the working range, where they take hold, and their capacitance
 
-* The front end runs with vint swept by the bench. The clamp cell reaches vint through
-* its own meter, so only its current is counted: the clamp sources and the sense gates.
+* The front end runs with vint ramped by the bench. The hot clamp feeds MNI's drain and the
+* cold clamp sinks from vint, so the clamp cell reaches vint, xn and xp through meters of its
+* own and only its current is counted. Positive current is drawn from vint.
 
 .include "$ROOT/build/bias.spice"
 
 xbias vdd vss vbp vbpc vbn vbnc bias
 xota_n vdd vss vref_a det_a gn vbp vbpc vbn vbnc ota_n
 xota_p vdd vss vref_b det_b gp vbp vbpc vbn vbnc ota_p
-xinj vss det_a det_b gn gp vcn vcp vint inj
-xclamp vdd vss det_a gp vclamp vcn vcp vbp vbn clamp
-vmeter vint vclamp 0
+xinj vss det_a det_b gn gp vcn vcp vint xn xp inj
+xclamp vdd vss gn gp vint_clamp xn_clamp xp_clamp vcn vcp vbp clamp
+vmeter vint vint_clamp 0
+vmeter_n xn_clamp xn 0
+vmeter_p xp_clamp xp 0
 
 vvss vss 0 0
 vvdd vdd 0 {vdd}
@@ -23,26 +26,47 @@ bdet_a det_a 0 i = v(det_a) / 100k
 bdet_b vblind det_b i = (v(vblind) - v(det_b)) / 100k
 cdet_a det_a 0 2p
 cdet_b det_b 0 2p
-* vint ramps across the whole range at 2.1 V/s. A DC sweep needed dynamic gmin stepping
-* at every point and its thresholds moved with its step; at this rate the figures agree
-* with a sweep in 10 mV steps and a ramp ten times faster reads 0.4 pA apart.
-vint vint 0 pwl(0 0.45 1 2.55)
+* vint ramps from 0.7 V to 2.65 V in 1 s; a DC sweep needs gmin stepping at every point and
+* its thresholds move with the step
+vint vint 0 dc {vint_level} ac 1 pwl(0 0.7 1 2.65)
+.param vint_level = 1.65
 
 .control
 set num_threads=1
+
+* capacitance of the clamp cell's own connection to vint, inside the working range
+let cap = vector(3)
+let k = 0
+foreach level 1.04 1.65 2.25
+  alterparam vint_level = $level
+  reset
+  op
+  ac lin 1 1meg 1meg
+  let cap[k] = imag(i(vmeter)) / (2 * pi * 1meg) * 1e15
+  let k = k + 1
+end
+let clamp_ff = vecmax(cap)
+print clamp_ff
+
 tran 1m 1
-let clamp_pa = i(vmeter) * 1e12
+let clamp_pa = (i(vmeter) - i(vmeter_n) - i(vmeter_p)) * 1e12
 let vramp = v(vint)
 meas tran t_bottom when vramp = 1.04
 meas tran t_top when vramp = 2.25
 meas tran clamp_bottom_pa find clamp_pa at = $&t_bottom
 meas tran clamp_top_pa find clamp_pa at = $&t_top
 let leak_change_pa = abs(clamp_top_pa - clamp_bottom_pa)
-* where the clamps carry 1 nA, the first crossing from each end of the ramp
+
+* where the clamps carry 1 nA and 40 nA, the first crossing from each end of the ramp
 meas tran t_low when clamp_pa = -1000 cross = last
 meas tran t_high when clamp_pa = 1000 cross = 1
+meas tran t_low_40 when clamp_pa = -40000 cross = last
+meas tran t_high_40 when clamp_pa = 40000 cross = 1
 meas tran low_threshold_v find vramp at = $&t_low
 meas tran high_threshold_v find vramp at = $&t_high
-print clamp_bottom_pa clamp_top_pa leak_change_pa low_threshold_v high_threshold_v
+meas tran low_40na_v find vramp at = $&t_low_40
+meas tran high_40na_v find vramp at = $&t_high_40
+print clamp_bottom_pa clamp_top_pa leak_change_pa
+print low_threshold_v low_40na_v high_threshold_v high_40na_v
 .endc
 .end

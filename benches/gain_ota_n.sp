@@ -10,8 +10,8 @@
 
 xbias vdd vss vbp vbpc vbn vbnc bias
 xdut vdd vss vref_a det_a gn vbp vbpc vbn vbnc ota_n
-xinj vss det_a det_b gn gp vcn vcp vint inj
-xclamp vdd vss det_a gp vint vcn vcp vbp vbn clamp
+xinj vss det_a det_b gn gp vcn vcp vint xn xp inj
+xclamp vdd vss gn gp vint xn xp vcn vcp vbp clamp
 vvss vss 0 0
 vvdd vdd 0 {vdd}
 vref_a vref_a 0 dc 0.5 ac 1

@@ -12,16 +12,18 @@ C {ipin.sym} -200 -440 0 0 {name=p5 lab=gp}
 C {ipin.sym} -200 -400 0 0 {name=p6 lab=vcn}
 C {ipin.sym} -200 -360 0 0 {name=p7 lab=vcp}
 C {iopin.sym} -200 -320 0 0 {name=p8 lab=vint}
+C {iopin.sym} -200 -280 0 0 {name=p9 lab=xn}
+C {iopin.sym} -200 -240 0 0 {name=p10 lab=xp}
 T {cascoded injection transistors} -220 -700 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 -500 0 0 {name=MNI
-W=64
-L=1
-nf=8
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+W=6
+L=0.5
+nf=1
+mult=2
+ad="'1 * W * 0.29 / 2'"
+pd="'2 * 1 * (W + 0.29) / 2'"
+as="'2 * W * 0.29 / 2'"
+ps="'2 * 2 * (W + 0.29) / 2'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -31,16 +33,16 @@ C {lab_pin.sym} 120 -530 0 1 {name=l1 lab=xn}
 C {lab_pin.sym} 80 -500 0 0 {name=l2 lab=gn}
 C {lab_pin.sym} 120 -470 0 1 {name=l3 lab=det_a}
 C {lab_pin.sym} 120 -500 0 1 {name=l4 lab=vss}
-T {MNI: 8 fingers of 8/1, weak inversion at 5 uA, saturated at 0.1 V} 180 -455 0 0 0.2 0.2 {}
+T {MNI: two fingers of 6/0.5 around one xn strip, one device each so the models bin them as drawn} 180 -455 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 -500 0 0 {name=MNC
-W=4
-L=1
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+W=1
+L=0.5
+nf=1
+mult=2
+ad="'1 * W * 0.29 / 2'"
+pd="'2 * 1 * (W + 0.29) / 2'"
+as="'2 * W * 0.29 / 2'"
+ps="'2 * 2 * (W + 0.29) / 2'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -50,16 +52,16 @@ C {lab_pin.sym} 640 -530 0 1 {name=l5 lab=vint}
 C {lab_pin.sym} 600 -500 0 0 {name=l6 lab=vcn}
 C {lab_pin.sym} 640 -470 0 1 {name=l7 lab=xn}
 C {lab_pin.sym} 640 -500 0 1 {name=l8 lab=vss}
-T {MNC: small on vint; holds MNI's drain still, so the loop does not load vint} 700 -455 0 0 0.2 0.2 {}
+T {MNC: two 1/0.5 fingers around one vint strip; vdsat under 0.15 V with the least drain on vint} 700 -455 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1140 -500 0 0 {name=MPI
-W=64
-L=1
-nf=8
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+W=4
+L=0.5
+nf=1
+mult=8
+ad="'4 * W * 0.29 / 8'"
+pd="'2 * 4 * (W + 0.29) / 8'"
+as="'5 * W * 0.29 / 8'"
+ps="'2 * 5 * (W + 0.29) / 8'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
@@ -69,16 +71,16 @@ C {lab_pin.sym} 1160 -530 0 1 {name=l9 lab=det_b}
 C {lab_pin.sym} 1120 -500 0 0 {name=l10 lab=gp}
 C {lab_pin.sym} 1160 -470 0 1 {name=l11 lab=xp}
 C {lab_pin.sym} 1160 -500 0 1 {name=l12 lab=det_b}
-T {MPI: 8 fingers of 8/1, weak inversion at 5 uA; body on its source} 1220 -455 0 0 0.2 0.2 {}
+T {MPI: eight fingers of 4/0.5, weak inversion at 5 uA; body on its source} 1220 -455 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1660 -500 0 0 {name=MPC
-W=8
-L=1
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+W=3.5
+L=0.5
+nf=1
+mult=2
+ad="'1 * W * 0.29 / 2'"
+pd="'2 * 1 * (W + 0.29) / 2'"
+as="'2 * W * 0.29 / 2'"
+ps="'2 * 2 * (W + 0.29) / 2'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
@@ -88,4 +90,4 @@ C {lab_pin.sym} 1680 -530 0 1 {name=l13 lab=xp}
 C {lab_pin.sym} 1640 -500 0 0 {name=l14 lab=vcp}
 C {lab_pin.sym} 1680 -470 0 1 {name=l15 lab=vint}
 C {lab_pin.sym} 1680 -500 0 1 {name=l16 lab=det_b}
-T {MPC: shares MPI's well; small on vint} 1740 -455 0 0 0.2 0.2 {}
+T {MPC: two 3.5/0.5 fingers around one vint strip in MPI's well; vdsat under 0.15 V at ff, 85 C} 1740 -455 0 0 0.2 0.2 {}

@@ -48,6 +48,24 @@ proc device {name kind w l nf} {
     load $top
 }
 
+# as device, with further generator options merged in (for example viasrc 0, which leaves a
+# two-finger device's middle strip in li only)
+proc device_with {name kind w l nf options} {
+    global top dev
+    set gen sky130::sky130_fd_pr__${kind}_g5v0d10v5
+    load ${top}_$name -silent
+    ${gen}_draw [dict merge [${gen}_defaults] [dict create w $w l $l nf $nf guard 1 \
+        viagl 100 viagr 100] $options]
+    lassign [property FIXED_BBOX] - - bx by
+    set ring_x [expr {$bx * 0.005}]
+    set ring_y [expr {$by * 0.005}]
+    set margin [expr {$kind eq "pfet" ? 0.475 : 0.145}]
+    set pad [expr {$w / 2.0 + ($kind eq "pfet" ? 0.32 : 0.275)}]
+    set dev($name) [dict create w $w nf $nf pitch [expr {$l + 0.29}] pad $pad ring_x $ring_x \
+        half_w [expr {$ring_x + $margin}] half_h [expr {$ring_y + $margin}]]
+    load $top
+}
+
 proc get {name key} {
     global dev
     return [dict get $dev($name) $key]

@@ -7,8 +7,8 @@
 xbias vdd vss vbp vbpc vbn vbnc bias
 xota_n vdd vss vref_a det_a gn_ota vbp vbpc vbn vbnc ota_n
 xota_p vdd vss vref_b det_b gp_ota vbp vbpc vbn vbnc ota_p
-xinj vss det_a det_b gn gp vcn vcp vint inj
-xclamp vdd vss det_a gp vint vcn vcp vbp vbn clamp
+xinj vss det_a det_b gn gp vcn vcp vint xn xp inj
+xclamp vdd vss gn gp vint xn xp vcn vcp vbp clamp
 
 * estimated wire loads, 0.1 fF/um
 cw_vbp vbp vss 20f
