@@ -119,7 +119,7 @@ C {lab_pin.sym} 640 -210 0 1 {name=l22 lab=g1}
 C {lab_pin.sym} 640 -240 0 1 {name=l23 lab=vdd}
 T {start-up: a trickle from the main bias keeps the loop off zero} 700 -195 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1140 -240 0 0 {name=PR
-W=4
+W=4.4
 L=4
 nf=1
 mult=1
@@ -136,9 +136,9 @@ C {lab_pin.sym} 1160 -270 0 1 {name=l24 lab=vdd}
 C {lab_pin.sym} 1120 -240 0 0 {name=l25 lab=d2}
 C {lab_pin.sym} 1160 -210 0 1 {name=l26 lab=d1}
 C {lab_pin.sym} 1160 -240 0 1 {name=l27 lab=vdd}
-T {one unit into the MNI replica} 1220 -195 0 0 0.2 0.2 {}
+T {a tenth over one unit into the MNI replica} 1220 -195 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1660 -240 0 0 {name=MR1S
-W=6
+W=5
 L=0.5
 nf=1
 mult=4

@@ -16,7 +16,7 @@ C {iopin.sym} -200 -280 0 0 {name=p9 lab=xn}
 C {iopin.sym} -200 -240 0 0 {name=p10 lab=xp}
 T {cascoded injection transistors} -220 -700 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 -500 0 0 {name=MNI
-W=6
+W=5
 L=0.5
 nf=1
 mult=2
@@ -33,7 +33,7 @@ C {lab_pin.sym} 120 -530 0 1 {name=l1 lab=xn}
 C {lab_pin.sym} 80 -500 0 0 {name=l2 lab=gn}
 C {lab_pin.sym} 120 -470 0 1 {name=l3 lab=det_a}
 C {lab_pin.sym} 120 -500 0 1 {name=l4 lab=vss}
-T {MNI: two fingers of 6/0.5 around one xn strip, one device each so the models bin them as drawn} 180 -455 0 0 0.2 0.2 {}
+T {MNI: two fingers of 5/0.5 around one xn strip, one device each so the models bin them as drawn} 180 -455 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 -500 0 0 {name=MNC
 W=1
 L=0.5

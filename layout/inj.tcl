@@ -19,7 +19,7 @@ proc vint_contact {name dy} {
 }
 
 # device rows, bottom to top: MNI, MNC, MPC, MPI
-device_with mni nfet 6 0.5 2 {viasrc 0}
+device_with mni nfet 5 0.5 2 {viasrc 0}
 device_with mnc nfet 1 0.5 2 {viasrc 0}
 device_with mpc pfet 3.5 0.5 2 {viasrc 0}
 device mpi pfet 4 0.5 8
