@@ -155,7 +155,7 @@ C {lab_pin.sym} 1680 -270 0 1 {name=l28 lab=d1}
 C {lab_pin.sym} 1640 -240 0 0 {name=l29 lab=gn}
 C {lab_pin.sym} 1680 -210 0 1 {name=l30 lab=sn}
 C {lab_pin.sym} 1680 -240 0 1 {name=l31 lab=vss}
-T {MNI's own finger on gn at a sixth of its density: sn follows det_a by a PTAT step} 1740 -195 0 0 0.2 0.2 {}
+T {MNI's own finger on gn at a twenty-fifth of its density: sn follows det_a by a PTAT step} 1740 -195 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 20 0 0 {name=MSK
 W=2
 L=1
@@ -250,7 +250,7 @@ C {lab_pin.sym} 120 250 0 1 {name=l48 lab=sp}
 C {lab_pin.sym} 80 280 0 0 {name=l49 lab=gp}
 C {lab_pin.sym} 120 310 0 1 {name=l50 lab=d3}
 C {lab_pin.sym} 120 280 0 1 {name=l51 lab=sp}
-T {MPI's own finger on gp at a low density: sp sits a PTAT step under det_b} 180 325 0 0 0.2 0.2 {}
+T {MPI's own finger on gp at a thirtieth of its density: sp sits a PTAT step under det_b} 180 325 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 620 280 0 0 {name=PSK
 W=8
 L=0.5
@@ -374,7 +374,7 @@ mult=1}
 C {lab_pin.sym} 1660 510 0 1 {name=l76 lab=ah}
 C {lab_pin.sym} 1660 570 0 1 {name=l77 lab=bh}
 C {lab_pin.sym} 1640 540 0 0 {name=l78 lab=vss}
-T {PTAT offset: takes hold about 0.24 V above sn} 1740 585 0 0 0.2 0.2 {}
+T {PTAT offset: takes hold about 0.25 V above sn} 1740 585 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 800 0 0 {name=MKH1
 W=1
 L=0.5
@@ -533,7 +533,7 @@ mult=1}
 C {lab_pin.sym} 100 1290 0 1 {name=l111 lab=bc}
 C {lab_pin.sym} 100 1350 0 1 {name=l112 lab=ac}
 C {lab_pin.sym} 80 1320 0 0 {name=l113 lab=vss}
-T {PTAT offset: takes hold about 0.33 V under sp} 180 1365 0 0 0.2 0.2 {}
+T {PTAT offset: takes hold about 0.3 V under sp} 180 1365 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 1320 0 0 {name=MKC1
 W=1
 L=0.5

@@ -5,17 +5,15 @@ set top ${cell}_draft
 
 source [file join [file dirname [info script]] draw.tcl]
 
-# The cascodes have one vint strip each between two source strips, left in li so that it
-# does not couple to them in m1, and taken up to m2 through a single contact.
+# m1 to m2 on one strip of a narrow device
 proc short_via {name j dy {size 0.32}} {
     via via1 [strip $name $j] [expr {[get $name y] + $dy}] $size
 }
 
-proc vint_contact {name dy} {
-    set x [strip $name 1]
-    set y [expr {[get $name y] + $dy}]
-    via mcon $x $y 0.23
-    via via1 $x $y
+# The cascodes' vint strips and MNI's xn strip are drawn without m1 (viasrc 0), so that they
+# do not couple to the strips beside them, and are taken up through a single contact.
+proc li_contact {name j dy} {
+    via mcon [strip $name $j] [expr {[get $name y] + $dy}] 0.23
 }
 
 # device rows, bottom to top: MNI, MNC, MPC, MPI
@@ -42,13 +40,10 @@ set right(xn) [expr {[tcl::mathfunc::max [get mni half_w] [get mnc half_w]] + 0.
 set right(xp) [expr {[tcl::mathfunc::max [get mpc half_w] [get mpi half_w]] + 0.8}]
 set left_edge [expr {$left(det_b) - 1.0}]
 
-# MNI: sources to det_a, drains to xn, every gate to gn; the xn strips stay in li like the
-# cascodes' vint strips, which keeps xn small
+# MNI: sources to det_a, the drain to xn, both gates to gn
 bus mni {0 2} -1.5 $left(det_a)
 bus mni {1} 1.5 $right(xn)
-foreach j {1} {
-    via mcon [strip mni $j] [expr {[get mni y] + 1.5}] 0.23
-}
+li_contact mni 1 1.5
 set y_gn [gates mni {0 1} 1 $left_edge 0]
 tap mni -1 $left(vss)
 
@@ -59,7 +54,8 @@ short_via mnc 0 -0.25
 short_via mnc 2 -0.25
 via via1 $right(xn) $y_xn
 set y_vint_n [expr {[get mnc y] + 0.3}]
-vint_contact mnc 0.3
+li_contact mnc 1 0.3
+short_via mnc 1 0.3
 set y_vcn [gates mnc {0 1} -1 $left_edge 0]
 tap mnc -1 $left(vss)
 
@@ -67,7 +63,8 @@ tap mnc -1 $left(vss)
 set y_xp [expr {[get mpc y] + 0.6}]
 bus mpc {0 2} 0.6 $right(xp)
 set y_vint_p [expr {[get mpc y] - 1.3}]
-vint_contact mpc -1.3
+li_contact mpc 1 -1.3
+short_via mpc 1 -1.3
 set y_vcp [gates mpc {0 1} 1 $left_edge 0]
 tap mpc -1 $left(det_b)
 
