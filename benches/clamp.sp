@@ -1,8 +1,9 @@
 * clamp: current of the vint clamps over the working range, where they take hold, and their capacitance
 
 * The front end runs with vint ramped by the bench. The hot clamp feeds MNI's drain and the
-* cold clamp sinks from vint, so the clamp cell reaches vint, xn and xp through meters of its
-* own and only its current is counted. Positive current is drawn from vint.
+* cold clamp draws from MPI's drain, which moves the cascodes' current into vint one for one,
+* so the clamp cell reaches vint, xn and xp through meters of its own and only its current is
+* counted. Positive current is drawn from vint.
 
 .include "$ROOT/build/bias.spice"
 
