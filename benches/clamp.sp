@@ -27,8 +27,8 @@ bdet_a det_a 0 i = v(det_a) / 100k
 bdet_b vblind det_b i = (v(vblind) - v(det_b)) / 100k
 cdet_a det_a 0 2p
 cdet_b det_b 0 2p
-* vint ramps from 0.7 V to 2.65 V in 1 s; a DC sweep needs gmin stepping at every point and
-* its thresholds move with the step
+* vint ramps from 0.7 V to 2.65 V in 1 s, so the displacement current of a femtofarad is a
+* few femtoamperes and the ramp reads as a DC sweep
 vint vint 0 dc {vint_level} ac 1 pwl(0 0.7 1 2.65)
 .param vint_level = 1.65
 
