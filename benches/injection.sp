@@ -1,4 +1,4 @@
-* injection: active-side efficiency at DC for a small detector step, integration node held at 0.60 V
+* injection: active-side efficiency at DC for a small detector step, integration node held at 1.00 V
 
 * Efficiency is the change of MNI's drain current over the ideal change vref_a x dG,
 * so a loop that loses its gain reads low instead of 1 by construction.
@@ -18,7 +18,8 @@ bdet_b vblind det_b i = (v(vblind) - v(det_b)) / 100k
 cdet_a det_a 0 2p
 cdet_b det_b 0 2p
 * MNI's drain current is measured in the holding source
-vint vint_meas 0 0.6
+* 1.00 V lies under the lowest vint the frame testbench reaches at any corner
+vint vint_meas 0 1.0
 vimeas vint_meas vint 0
 
 * a step of about 2 nA
