@@ -11,20 +11,19 @@ set n_ch 3
 set n_trim 2
 set trim 1.5
 
-# CH sits in a column of its own east of the array, between dummies, so that no plate or
-# track of vint or cs lies next to the hold. The main array holds CF and CS alone.
-set n_ch_main 0
+# CF fills the centre column from ring to ring, one unit a row, so vint leaves through
+# the north ring with no track along the array. CS fills the columns on both sides, and
+# its halves meet below the south ring, where cs leaves. CH sits in a column of its own
+# east of the ring with dummies all around, and hold leaves east between two of them.
 
-# spacing in um
-# The gap is MIM edge to MIM edge, and the channel the same across the fast tracks.
-# The moat is extra space around the fast zone. It moves the fast plates away from
-# the CS plates and lengthens the CS jumpers beside it, which evens out the non-MIM
-# load per unit between the fast and slow windows.
-set gap 1.0
-set channel 5.0
-set moat 4.0
+# spacing in um, MIM edge to MIM edge
+# The gap of 1.6 um lets the sheet be cut under the vint and hold jumpers and tracks.
+# The kit wants metal3 between bottom plates closer than 1.48 um, and Magic keeps the
+# far side of a cut 1.34 um off each MIM, where a unit's own metal3 reaches 0.2 um.
+set gap 1.6
 set margin 1.0
 set jumper 1.0
+set track 0.3
 
 # drawing helpers: um and rect from the shared file, the rest below
 source [file join [file dirname [info script]] draw.tcl]
@@ -40,23 +39,6 @@ proc pin {name layer x y index} {
     port make $index
 }
 
-proc stub {x y dx dy from to width} {
-    set half [expr {$width / 2.0}]
-    rect metal4 [expr {$x + $dx * $from - $dy * $half}] [expr {$y + $dy * $from - $dx * $half}] \
-        [expr {$x + $dx * $to + $dy * $half}] [expr {$y + $dy * $to + $dx * $half}]
-}
-
-proc pad {edge y side} {
-    rect metal4 $edge [expr {$y - 0.59}] [expr {$edge - $side * 1.28}] [expr {$y + 0.59}]
-    set x [expr {$edge - $side * 0.69}]
-    square via4 $x $y 1.18
-    return $x
-}
-
-proc span {x1 x2 y} {
-    rect metal5 [expr {min($x1, $x2) - 0.8}] [expr {$y - 0.8}] [expr {max($x1, $x2) + 0.8}] [expr {$y + 0.8}]
-}
-
 proc extent {layer} {
     select clear
     box values -20um -20um 20um 20um
@@ -70,23 +52,16 @@ proc extent {layer} {
     return $found
 }
 
-proc combinations {items count} {
-    if {$count == 0} {
-        return [list {}]
-    }
-    set found {}
-    for {set at 0} {$at <= [llength $items] - $count} {incr at} {
-        set first [lindex $items $at]
-        foreach rest [combinations [lrange $items [expr {$at + 1}] end] [expr {$count - 1}]] {
-            lappend found [concat [list $first] $rest]
-        }
-    }
-    return $found
+# metal3 cut out of the sheet, kept 0.2 um off every MIM like the unit's own metal3
+proc slot {x1 y1 x2 y2} {
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    erase metal3
 }
 
 # unit cell from the kit's generator
 # Magic would load a cell saved by an earlier run and draw over it, so those go first.
-file delete -force cint.mag cint_unit.mag
+file delete -force cint.mag cint_unit.mag cint_trim.mag
 load cint_unit -silent
 box values 0 0 0 0
 sky130::sky130_fd_pr__cap_mim_m3_1_draw \
@@ -123,453 +98,326 @@ erase metal3
 property FIXED_BBOX ""
 save cint_trim
 
-# grid: an even number of columns split by the channel, rows near square, and a zone
-# of fast units centred on the middle rows
-set n_fast [expr {$n_cf + $n_ch_main}]
-set n_all [expr {$n_fast + $n_cs + $n_trim}]
-set best {}
-for {set cols 4} {$cols <= $n_all} {incr cols 2} {
-    set rows [expr {($n_all + $cols - 1) / $cols}]
-    set zone_rows [expr {($n_fast + 1) / 2}]
-    if {($rows - $zone_rows) % 2} {
-        incr zone_rows
-    }
-    if {$rows < $zone_rows + 2} {
-        continue
-    }
-    set score [expr {$rows * $cols - $n_all + abs($rows - $cols) + 2 * $zone_rows - $n_fast}]
-    if {$best eq {} || $score < [lindex $best 0]} {
-        set best [list $score $rows $cols $zone_rows]
-    }
-}
-lassign $best score rows cols zone_rows
-set left [expr {$cols / 2 - 1}]
-set right [expr {$cols / 2}]
-set zone_first [expr {($rows - $zone_rows) / 2}]
-set zone_last [expr {$zone_first + $zone_rows - 1}]
+# grid: one row per CF unit, an even number of CS columns around the CF column, the
+# ring at rows -1 and rows and columns -1 and cols, then the CH column and one more
+# column of dummies east of the ring
+set rows $n_cf
+set side [expr {($n_cs + $n_trim + 2 * $rows - 1) / (2 * $rows)}]
+set cols [expr {2 * $side + 1}]
+set centre $side
+set hold_j [expr {$cols + 1}]
+set east_j [expr {$cols + 2}]
 set pitch [expr {$unit + $gap}]
-
-proc column_x {j} {
-    global cols pitch channel half moat
-    set offset [expr {$channel / 2 + $half + ($j < $cols / 2 - 1 || $j > $cols / 2 ? $moat : 0)}]
-    if {$j < $cols / 2} {
-        return [expr {-$offset - ($cols / 2 - 1 - $j) * $pitch}]
-    }
-    return [expr {$offset + ($j - $cols / 2) * $pitch}]
+if {$side < 2} {
+    error "cint: too few CS units for a column on each side of CF"
 }
 
-proc row_y {i} {
-    global rows pitch moat zone_first zone_last
-    set y [expr {($i - ($rows - 1) / 2.0) * $pitch}]
-    if {$i < $zone_first} {
-        return [expr {$y - $moat}]
-    } elseif {$i > $zone_last} {
-        return [expr {$y + $moat}]
-    }
-    return $y
+proc site_x {j} {
+    global centre pitch
+    return [expr {($j - $centre) * $pitch}]
 }
 
-proc centroid {sites} {
-    set sx 0.0
-    set sy 0.0
-    foreach site $sites {
-        lassign $site i j
-        set sx [expr {$sx + [column_x $j]}]
-        set sy [expr {$sy + [row_y $i]}]
-    }
-    set n [llength $sites]
-    return [list [expr {$sx / $n}] [expr {$sy / $n}]]
+proc site_y {i} {
+    global rows pitch
+    return [expr {($i - ($rows - 1) / 2.0) * $pitch}]
 }
-
-proc miss {sites} {
-    if {$sites eq {}} {
-        return 0
-    }
-    lassign [centroid $sites] x y
-    return [expr {$x * $x + $y * $y}]
-}
-
-proc before {a b} {
-    foreach x $a y $b {
-        if {$x != $y} {
-            return [expr {$x < $y}]
-        }
-    }
-    return 0
-}
-
-# Where the centroids tie, the placement with the fewest vint and hold plates stacked
-# on each other, bridges and rows that both tracks pass is taken, to keep vint from
-# coupling into the held sample.
-proc coupling {cf ch} {
-    global zone_first zone_last left right
-    set count 0
-    set low $zone_last
-    set high $zone_first
-    foreach site $cf {
-        set low [expr {min($low, [lindex $site 0])}]
-        if {[lindex $site 1] == $right} {
-            incr count
-        }
-    }
-    foreach site $ch {
-        set high [expr {max($high, [lindex $site 0])}]
-        if {[lindex $site 1] == $left} {
-            incr count
-        }
-        foreach step {-1 1} {
-            if {[list [expr {[lindex $site 0] + $step}] [lindex $site 1]] in $cf} {
-                incr count
-            }
-        }
-    }
-    return [expr {$count + max(0, $high - $low + 1)}]
-}
-
-# fast units in the two columns beside the channel, middle rows
-# Odd counts can't share the centre exactly, so the search keeps the offsets smallest
-# and the log prints them. A row with hold on the left and vint on the right would
-# need two bridges side by side, so it is skipped.
-set zone {}
-for {set i $zone_first} {$i <= $zone_last} {incr i} {
-    lappend zone [list $i $left] [list $i $right]
-}
-set best {}
-foreach cf [combinations $zone $n_cf] {
-    set rest {}
-    foreach site $zone {
-        if {$site ni $cf} {
-            lappend rest $site
-        }
-    }
-    foreach ch [combinations $rest $n_ch_main] {
-        set crossed 0
-        for {set i $zone_first} {$i <= $zone_last} {incr i} {
-            if {[list $i $left] in $ch && [list $i $right] in $cf} {
-                set crossed 1
-            }
-        }
-        if {$crossed} {
-            continue
-        }
-        set key [list [expr {round(([miss $cf] + [miss $ch]) * 1e3)}] [coupling $cf $ch]]
-        if {$best eq {} || [before $key [lindex $best 0]]} {
-            set best [list $key $cf $ch]
-        }
-    }
-}
-if {$best eq {}} {
-    error "cint: no placement of the fast units avoids a row with two bridges"
-}
-lassign $best key cf_sites ch_sites
 
 for {set i -1} {$i <= $rows} {incr i} {
-    for {set j -1} {$j <= $cols} {incr j} {
-        if {$i < 0 || $j < 0 || $i == $rows || $j == $cols} {
-            set kind($i,$j) vss
-        } else {
-            set kind($i,$j) cs
+    for {set j -1} {$j <= $east_j} {incr j} {
+        set kind($i,$j) vss
+        if {$i >= 0 && $i < $rows && $j >= 0 && $j < $cols} {
+            set kind($i,$j) [expr {$j == $centre ? "vint" : "cs"}]
         }
     }
 }
-foreach site $cf_sites {
-    set kind([join $site ,]) vint
+
+# trim units beside the CF column, point-symmetric about the centre
+set trim_sites {}
+if {$n_trim == 2} {
+    set trim_sites [list [list [expr {($rows - 1) / 2}] [expr {$centre - 1}]] \
+        [list [expr {$rows / 2}] [expr {$centre + 1}]]]
+} elseif {$n_trim != 0} {
+    error "cint: the trim units come in one pair"
 }
-foreach site $ch_sites {
-    set kind([join $site ,]) hold
+foreach site $trim_sites {
+    set kind([join $site ,]) trim
 }
 
-# CS units join through metal4 jumpers between neighbours on one side of the channel,
-# and across it on one metal5 bridge in the lowest row that has CS on both sides
-proc bridge_row {} {
-    global kind left right zone_first
-    for {set i 0} {$i < $zone_first} {incr i} {
-        if {$kind($i,$left) eq "cs" && $kind($i,$right) eq "cs"} {
-            return $i
+# Spare sites become dummies in point-symmetric pairs from the ends of the outer
+# columns inward, which keeps each CS column in one piece. An odd one goes nearest the
+# centre, where it moves the CS centroid least.
+set spare [expr {$rows * 2 * $side - $n_cs - $n_trim}]
+set order {}
+for {set j 0} {$j < $centre} {incr j} {
+    for {set k 0} {$k < $rows} {incr k} {
+        lappend order [list [expr {$k % 2 ? $rows - 1 - $k / 2 : $k / 2}] $j]
+    }
+}
+foreach site [lrange $order 0 [expr {$spare / 2 - 1}]] {
+    lassign $site i j
+    foreach place [list $i,$j [expr {$rows - 1 - $i}],[expr {$cols - 1 - $j}]] {
+        if {$kind($place) ne "cs"} {
+            error "cint: spare site $place is not free"
         }
+        set kind($place) vss
     }
-    return -1
 }
-
-proc linked {a b} {
-    global kind left right
-    lassign $a i1 j1
-    lassign $b i2 j2
-    if {![info exists kind($i2,$j2)] || $kind($i1,$j1) ni {cs trim} || $kind($i2,$j2) ni {cs trim}} {
-        return 0
-    }
-    if {$i1 == $i2 && [lsort -integer [list $j1 $j2]] eq [list $left $right]} {
-        return [expr {$i1 == [bridge_row]}]
-    }
-    return 1
-}
-
-proc joined {} {
-    global kind
-    set sites {}
-    foreach key [array names kind] {
-        if {$kind($key) in {cs trim}} {
-            lappend sites [split $key ,]
-        }
-    }
-    set reached [lrange $sites 0 0]
-    set queue $reached
-    while {[llength $queue]} {
-        set queue [lassign $queue site]
-        lassign $site i j
-        foreach next [list [list [expr {$i + 1}] $j] [list [expr {$i - 1}] $j] [list $i [expr {$j + 1}]] [list $i [expr {$j - 1}]]] {
-            if {$next ni $reached && [linked $site $next]} {
-                lappend reached $next
-                lappend queue $next
-            }
-        }
-    }
-    return [expr {[llength $reached] == [llength $sites]}]
-}
-
-
-# trim units beside the fast zone, in the middle rows, one on each side of the channel
-if {$n_trim} {
-    set below [expr {($rows - 1) / 2}]
-    set above [expr {$rows / 2}]
-    set trim_sites [list [list $below [expr {$left - 1}]] [list $above [expr {$right + 1}]]]
-    foreach site $trim_sites {
-        if {$kind([join $site ,]) ne "cs"} {
-            error "cint: trim site $site is not free"
-        }
-        set kind([join $site ,]) trim
-    }
-} else {
-    set trim_sites {}
-}
-
-# Sites left over become dummies where they pull the CS centroid least and leave the
-# CS units joined. A zone site comes first, because it sits beside the fast tracks.
-set spare [expr {$rows * $cols - $n_all}]
-for {set n 0} {$n < $spare} {incr n} {
-    set sx 0.0
-    set sy 0.0
-    for {set i 0} {$i < $rows} {incr i} {
-        for {set j 0} {$j < $cols} {incr j} {
-            if {$kind($i,$j) eq "cs"} {
-                set sx [expr {$sx + [column_x $j]}]
-                set sy [expr {$sy + [row_y $i]}]
-            }
-        }
-    }
+if {$spare % 2} {
     set best {}
     for {set i 0} {$i < $rows} {incr i} {
         for {set j 0} {$j < $cols} {incr j} {
-            if {$kind($i,$j) ne "cs"} {
+            if {$kind($i,$j) ne "cs" || ($i == 0 && abs($j - $centre) == 1)} {
                 continue
             }
-            set kind($i,$j) vss
-            set kept [joined]
-            set kind($i,$j) cs
-            if {!$kept} {
-                continue
-            }
-            set x [column_x $j]
-            set y [row_y $i]
-            set pull [expr {round((($sx - $x) ** 2 + ($sy - $y) ** 2) * 1e3)}]
-            set key [list $pull [expr {[list $i $j] ni $zone}] [expr {round(($x * $x + $y * $y) * 1e3)}] $i $j]
-            if {$best eq {} || [before $key $best]} {
+            set key [list [expr {round(([site_x $j] ** 2 + [site_y $i] ** 2) * 1e3)}] $i $j]
+            if {$best eq {} || [lindex $key 0] < [lindex $best 0]} {
                 set best $key
             }
         }
     }
-    if {$best eq {}} {
-        error "cint: no spare site leaves the CS units joined"
-    }
-    set kind([lindex $best 3],[lindex $best 4]) vss
+    set kind([lindex $best 1],[lindex $best 2]) vss
 }
-if {![joined]} {
-    error "cint: CS units are not all joined by jumpers"
+
+# CH in the middle rows of its column
+set first_ch [expr {($rows - $n_ch) / 2}]
+if {$first_ch < 0} {
+    error "cint: more CH units than rows"
+}
+for {set k 0} {$k < $n_ch} {incr k} {
+    set kind([expr {$first_ch + $k}],$hold_j) hold
+}
+
+# CS jumpers: a spanning tree of each half, columns first and then the lowest row that
+# joins two columns, so every unit beyond the first adds one jumper
+proc root {site} {
+    global parent
+    while {$parent($site) ne $site} {
+        set site $parent($site)
+    }
+    return $site
 }
 
 set cs_sites {}
+set edges {}
 for {set i 0} {$i < $rows} {incr i} {
     for {set j 0} {$j < $cols} {incr j} {
-        if {$kind($i,$j) eq "cs"} {
-            lappend cs_sites [list $i $j]
-        }
-    }
-}
-puts "cint: $rows x $cols units inside the ring"
-foreach {name sites} [list CF $cf_sites CS $cs_sites CH $ch_sites trim $trim_sites] {
-    if {$sites eq {}} {
-        continue
-    }
-    lassign [centroid $sites] x y
-    puts [format "cint: %s %d units, centroid %+.3f %+.3f um" $name [llength $sites] $x $y]
-}
-
-# array
-load cint -silent
-set xmin [expr {[column_x -1] - $half - $margin}]
-set xmax [expr {[column_x $cols] + $half + $margin}]
-set ymin [expr {[row_y -1] - $half - $margin}]
-set ymax [expr {[row_y $rows] + $half + $margin}]
-for {set i -1} {$i <= $rows} {incr i} {
-    for {set j -1} {$j <= $cols} {incr j} {
-        if {[info exists kind($i,$j)] && $kind($i,$j) eq "trim"} {
-            set x [expr {[column_x $j] - $trim_x}]
-            set y [expr {[row_y $i] - $trim_y}]
-            box values [um $x] [um $y] [um $x] [um $y]
-            getcell cint_trim child 0 0 parent [um $x] [um $y]
+        if {$kind($i,$j) ni {cs trim}} {
             continue
         }
-        set x [expr {[column_x $j] - $unit_x}]
-        set y [expr {[row_y $i] - $unit_y}]
+        lappend cs_sites [list $i $j]
+        set parent($i,$j) $i,$j
+        if {$i + 1 < $rows && $kind([expr {$i + 1}],$j) in {cs trim}} {
+            lappend edges [list 0 $i $j [expr {$i + 1}] $j]
+        }
+        if {$j + 1 < $cols && $kind($i,[expr {$j + 1}]) in {cs trim}} {
+            lappend edges [list [expr {1 + $i}] $i $j $i [expr {$j + 1}]]
+        }
+    }
+}
+set links {}
+foreach edge [lsort -integer -index 0 $edges] {
+    lassign $edge - i1 j1 i2 j2
+    set a [root $i1,$j1]
+    set b [root $i2,$j2]
+    if {$a ne $b} {
+        set parent($a) $b
+        lappend links [lrange $edge 1 end]
+    }
+}
+foreach j [list [expr {$centre - 1}] [expr {$centre + 1}]] {
+    if {$kind(0,$j) ne "cs"} {
+        error "cint: the cs tap at 0 $j has no CS unit"
+    }
+}
+set left_root [root 0,[expr {$centre - 1}]]
+set right_root [root 0,[expr {$centre + 1}]]
+foreach site $cs_sites {
+    set group [root [join $site ,]]
+    if {$group ne $left_root && $group ne $right_root} {
+        error "cint: CS unit $site is not joined"
+    }
+}
+
+proc centroid {name} {
+    global kind rows cols
+    set sx 0.0
+    set sy 0.0
+    set n 0
+    for {set i 0} {$i < $rows} {incr i} {
+        for {set j 0} {$j < $cols} {incr j} {
+            if {$kind($i,$j) in $name} {
+                set sx [expr {$sx + [site_x $j]}]
+                set sy [expr {$sy + [site_y $i]}]
+                incr n
+            }
+        }
+    }
+    return [format "%d units, centroid %+.3f %+.3f um" $n [expr {$sx / $n}] [expr {$sy / $n}]]
+}
+puts "cint: $rows x $cols units inside the ring, $spare spare"
+puts "cint: CF [centroid vint]"
+puts "cint: CS [centroid cs]"
+puts "cint: CS with trim [centroid {cs trim}]"
+
+# array and CH columns
+load cint -silent
+for {set i -1} {$i <= $rows} {incr i} {
+    for {set j -1} {$j <= $east_j} {incr j} {
+        if {$kind($i,$j) eq "trim"} {
+            set x [expr {[site_x $j] - $trim_x}]
+            set y [expr {[site_y $i] - $trim_y}]
+            set cell cint_trim
+        } else {
+            set x [expr {[site_x $j] - $unit_x}]
+            set y [expr {[site_y $i] - $unit_y}]
+            set cell cint_unit
+        }
         box values [um $x] [um $y] [um $x] [um $y]
-        getcell cint_unit child 0 0 parent [um $x] [um $y]
+        getcell $cell child 0 0 parent [um $x] [um $y]
     }
 }
 select clear
 
-# The bottom plates share one metal3 sheet. It is cut away under the channel to keep
-# the capacitance of the fast tracks to vss low, all but a strip along the south edge
-# that joins the two halves.
+set xmin [expr {[site_x -1] - $half - $margin}]
+set xmax [expr {[site_x $east_j] + $half + $margin}]
+set ymin [expr {[site_y -1] - $half - $margin}]
+set ymax [expr {[site_y $rows] + $half + $margin}]
 rect metal3 $xmin $ymin $xmax $ymax
-set slot [expr {$channel / 2 - 0.2}]
-box values [um -$slot] [um [expr {$ymin + $margin}]] [um $slot] [um $ymax]
-erase metal3
 
-# cs jumpers, the bridge over the hold track and the exit to the south edge
+# top-plate jumpers between neighbours, plate edge to plate edge
 # A jumper to a trim unit runs to its centre, over its smaller plate.
 proc reach {i j} {
     global kind plate
     return [expr {$kind($i,$j) eq "trim" ? 0 : $plate}]
 }
 
-foreach site [concat $cs_sites $trim_sites] {
-    lassign $site i j
-    set x [column_x $j]
-    set y [row_y $i]
-    if {$j != $left && [linked $site [list $i [expr {$j + 1}]]]} {
-        rect metal4 [expr {$x + [reach $i $j]}] [expr {$y - $jumper / 2}] \
-            [expr {[column_x [expr {$j + 1}]] - [reach $i [expr {$j + 1}]]}] [expr {$y + $jumper / 2}]
-    }
-    if {[linked $site [list [expr {$i + 1}] $j]]} {
-        rect metal4 [expr {$x - $jumper / 2}] [expr {$y + [reach $i $j]}] \
-            [expr {$x + $jumper / 2}] [expr {[row_y [expr {$i + 1}]] - [reach [expr {$i + 1}] $j]}]
-    }
-}
-set i [bridge_row]
-if {$i < 0} {
-    error "cint: no row below the zone joins the two CS halves"
-}
-set y [row_y $i]
-span [pad [expr {[column_x $left] + $plate}] $y -1] [pad [expr {[column_x $right] - $plate}] $y 1] $y
-set cs_exit {}
-for {set j 0} {$j < $left} {incr j} {
-    if {[linked [list 0 $j] [list 0 [expr {$j + 1}]]]} {
-        set cs_exit [expr {([column_x $j] + [column_x [expr {$j + 1}]]) / 2}]
-        break
-    }
-}
-if {$cs_exit eq {}} {
-    error "cint: no jumper in the first row for the cs exit"
-}
-rect metal4 [expr {$cs_exit - 0.25}] $ymin [expr {$cs_exit + 0.25}] [row_y 0]
-
-# fast tracks, vint to the north edge and hold to the south edge
-# Leaving on opposite edges keeps the two tracks apart outside the zone, because a
-# reset step on vint would couple into the held sample. A unit on the far side of the
-# other track crosses it on a metal5 bridge.
-set track(vint) -0.9
-set track(hold) 0.9
-set low $ymax
-foreach site $cf_sites {
-    set low [expr {min($low, [row_y [lindex $site 0]] - 0.8)}]
-}
-rect metal4 [expr {$track(vint) - 0.15}] $low [expr {$track(vint) + 0.15}] $ymax
-set high $ymin
-foreach site $ch_sites {
-    set high [expr {max($high, [row_y [lindex $site 0]] + 0.8)}]
-}
-if {$ch_sites ne {}} {
-    rect metal4 [expr {$track(hold) - 0.15}] $ymin [expr {$track(hold) + 0.15}] $high
-}
-foreach site [concat $cf_sites $ch_sites] {
-    lassign $site i j
-    set net $kind($i,$j)
-    set x [column_x $j]
-    set y [row_y $i]
-    set side [expr {$j == $left ? -1 : 1}]
-    set edge [expr {$x - $side * $plate}]
-    if {$side * $track($net) > 0} {
-        rect metal4 $edge [expr {$y - 0.4}] $track($net) [expr {$y + 0.4}]
+proc link {i1 j1 i2 j2} {
+    global jumper
+    set x1 [site_x $j1]
+    set y1 [site_y $i1]
+    set x2 [site_x $j2]
+    set y2 [site_y $i2]
+    set half [expr {$jumper / 2}]
+    if {$i1 == $i2} {
+        rect metal4 [expr {$x1 + [reach $i1 $j1]}] [expr {$y1 - $half}] \
+            [expr {$x2 - [reach $i2 $j2]}] [expr {$y2 + $half}]
     } else {
-        set far [expr {$track($net) - $side * 0.44}]
-        square via4 $far $y 1.18
-        span [pad $edge $y $side] $far $y
+        rect metal4 [expr {$x1 - $half}] [expr {$y1 + [reach $i1 $j1]}] \
+            [expr {$x2 + $half}] [expr {$y2 - [reach $i2 $j2]}]
     }
 }
 
-# dummy top plates to the sheet, outward on the ring
+# the sheet cut away across the row gap above one unit
+proc row_slot {i j} {
+    global half pitch
+    set y [expr {[site_y $i] + $pitch / 2}]
+    set cut [expr {$pitch / 2 - $half - 0.2}]
+    slot [expr {[site_x $j] - $half}] [expr {$y - $cut}] [expr {[site_x $j] + $half}] [expr {$y + $cut}]
+}
+
+foreach edge $links {
+    link {*}$edge
+}
+
+# CF and CH jumpers cross a slot in the sheet
+for {set i 0} {$i + 1 < $rows} {incr i} {
+    link $i $centre [expr {$i + 1}] $centre
+    row_slot $i $centre
+}
+for {set k 1} {$k < $n_ch} {incr k} {
+    set i [expr {$first_ch + $k}]
+    link [expr {$i - 1}] $hold_j $i $hold_j
+    row_slot [expr {$i - 1}] $hold_j
+}
+
+# dummy top plates to the sheet, each through a via3 in a gap that no track uses
+proc tie {i j dx dy} {
+    global half plate gap
+    set x [site_x $j]
+    set y [site_y $i]
+    set reach [expr {$half + $gap / 2}]
+    square via3 [expr {$x + $dx * $reach}] [expr {$y + $dy * $reach}] 0.32
+    set width 0.4
+    set far [expr {$reach + 0.26}]
+    rect metal4 [expr {$x + $dx * $plate - $dy * $width}] [expr {$y + $dy * $plate - $dx * $width}] \
+        [expr {$x + $dx * $far + $dy * $width}] [expr {$y + $dy * $far + $dx * $width}]
+}
+
 for {set i -1} {$i <= $rows} {incr i} {
-    for {set j -1} {$j <= $cols} {incr j} {
+    for {set j -1} {$j <= $east_j} {incr j} {
         if {$kind($i,$j) ne "vss"} {
             continue
         }
         if {$i == -1} {
-            lassign {0 -1} dx dy
+            tie $i $j 0 -1
         } elseif {$i == $rows} {
-            lassign {0 1} dx dy
-        } elseif {$j < $cols / 2} {
-            lassign {-1 0} dx dy
+            tie $i $j 0 1
+        } elseif {$j == -1} {
+            tie $i $j -1 0
+        } elseif {$j == $cols} {
+            tie $i $j 0 1
+        } elseif {$j == $hold_j} {
+            tie $i $j 0 [expr {$i < $first_ch ? -1 : 1}]
+        } elseif {$j == $east_j} {
+            tie $i $j 1 0
+        } elseif {$j < $centre} {
+            tie $i $j -1 0
         } else {
-            lassign {1 0} dx dy
+            tie $i $j 1 0
         }
-        set x [column_x $j]
-        set y [row_y $i]
-        set reach [expr {$half + 0.5}]
-        square via3 [expr {$x + $dx * $reach}] [expr {$y + $dy * $reach}] 0.32
-        stub $x $y $dx $dy $plate [expr {$reach + 0.26}] 0.8
     }
 }
 
-# hold column: CH units in the middle rows of a column east of the ring, dummies above
-# and below them and in one more column further east, bottom plates on the same sheet
-set hold_j [expr {$cols + 1}]
-set rows_ch {}
-set first_ch [expr {($rows - $n_ch) / 2}]
-for {set k 0} {$k < $n_ch} {incr k} {
-    lappend rows_ch [expr {$first_ch + $k}]
+# vint: from the top CF plate into the row gap above it, then north in the column gap
+# beside the ring dummy, over a slot all the way
+set half_track [expr {$track / 2}]
+set top [expr {$rows - 1}]
+set x [expr {[site_x $centre] + $pitch / 2}]
+set y [expr {[site_y $top] + $pitch / 2}]
+set tap [expr {[site_x $centre] + $plate - $half_track}]
+rect metal4 [expr {$tap - $half_track}] [expr {[site_y $top] + $plate - 0.1}] \
+    [expr {$tap + $half_track}] [expr {$y + $half_track}]
+rect metal4 [expr {$tap - $half_track}] [expr {$y - $half_track}] [expr {$x + $half_track}] [expr {$y + $half_track}]
+rect metal4 [expr {$x - $half_track}] [expr {$y - $half_track}] [expr {$x + $half_track}] $ymax
+set cut [expr {$pitch / 2 - $half - 0.2}]
+slot [expr {[site_x $centre] - $half}] [expr {$y - $cut}] [expr {$x + $cut}] [expr {$y + $cut}]
+slot [expr {$x - $cut}] [expr {$y - $cut}] [expr {$x + $cut}] $ymax
+set vint_x $x
+
+# cs: from the lowest unit on each side of CF into the row gap below it, south in the
+# column gap beside the ring dummy, and across below the ring, clear of its ties
+set y [expr {[site_y 0] - $pitch / 2}]
+set y_link [expr {[site_y -1] - $half - $gap / 2 - 0.81}]
+foreach dj {-1 1} {
+    set x [expr {[site_x $centre] + $dj * $pitch / 2}]
+    set tap [expr {[site_x [expr {$centre + $dj}]] - $dj * ($plate - $half_track)}]
+    rect metal4 [expr {$tap - $half_track}] [expr {[site_y 0] - $plate + 0.1}] \
+        [expr {$tap + $half_track}] [expr {$y - $half_track}]
+    rect metal4 $tap [expr {$y - $half_track}] [expr {$x + $dj * $half_track}] [expr {$y + $half_track}]
+    rect metal4 [expr {$x - $half_track}] [expr {$y + $half_track}] [expr {$x + $half_track}] $y_link
 }
-set hold_xmax [expr {[column_x $cols] + 2 * $pitch + $half + $margin}]
-rect metal3 [expr {$xmax - $margin}] $ymin $hold_xmax $ymax
-foreach dj {1 2} {
-    set xc [expr {[column_x $cols] + $dj * $pitch}]
-    for {set i -1} {$i <= $rows} {incr i} {
-        set yc [row_y $i]
-        box values [um [expr {$xc - $unit_x}]] [um [expr {$yc - $unit_y}]] [um [expr {$xc - $unit_x}]] [um [expr {$yc - $unit_y}]]
-        getcell cint_unit child 0 0 parent [um [expr {$xc - $unit_x}]] [um [expr {$yc - $unit_y}]]
-        if {$dj == 1 && $i in $rows_ch} {
-            continue
-        }
-        set reach [expr {$half + 0.5}]
-        square via3 [expr {$xc + $reach}] $yc 0.32
-        stub $xc $yc 1 0 $plate [expr {$reach + 0.26}] 0.8
-    }
+set cs_x [site_x $centre]
+rect metal4 [expr {$cs_x - $pitch / 2 - $half_track}] [expr {$y_link - 0.25}] \
+    [expr {$cs_x + $pitch / 2 + $half_track}] [expr {$y_link + 0.25}]
+
+# hold: east along the row gap between two CH units and between two dummies of the outer
+# column, over a slot
+if {$n_ch < 2} {
+    error "cint: one CH unit has no row gap to leave by"
 }
-set xc [expr {[column_x $cols] + $pitch}]
-foreach i [lrange $rows_ch 0 end-1] {
-    rect metal4 [expr {$xc - $jumper / 2}] [expr {[row_y $i] + $plate}] [expr {$xc + $jumper / 2}] [expr {[row_y [expr {$i + 1}]] - $plate}]
-}
-set hold_y [row_y [lindex $rows_ch [expr {$n_ch / 2}]]]
-square via4 $xc $hold_y 1.18
-rect metal5 [expr {$xc - 0.8}] [expr {$hold_y - 0.8}] $hold_xmax [expr {$hold_y + 0.8}]
-set xmax $hold_xmax
+set i [expr {$first_ch + $n_ch / 2 - 1}]
+set y [expr {[site_y $i] + $pitch / 2}]
+rect metal4 [expr {[site_x $hold_j] - $half_track}] [expr {$y - $half_track}] $xmax [expr {$y + $half_track}]
+slot [expr {[site_x $hold_j] + $half}] [expr {$y - $cut}] $xmax [expr {$y + $cut}]
+set hold_y $y
 
 # ports in the schematic's order
-pin vint metal4 $track(vint) [expr {$ymax - 0.15}] 1
-pin cs metal4 $cs_exit [expr {$ymin + 0.15}] 2
-pin hold metal5 [expr {$xmax - 0.3}] $hold_y 3
+pin vint metal4 $vint_x [expr {$ymax - 0.15}] 1
+pin cs metal4 $cs_x $y_link 2
+pin hold metal4 [expr {$xmax - 0.15}] $hold_y 3
 pin vss metal3 [expr {$xmin + 0.3}] [expr {$ymin + 0.3}] 4
 
-puts [format "cint: %.2f x %.2f um" [expr {$xmax - $xmin}] [expr {$ymax - $ymin}]]
+puts [format "cint: %.2f x %.2f um" [expr {$xmax - $xmin}] [expr {$ymax - $y_link + 0.25}]]
 save cint
 gds write cint
 quit -noprompt
