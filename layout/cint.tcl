@@ -337,10 +337,10 @@ proc tie {i j dx dy} {
     set y [site_y $i]
     set reach [expr {$half + $gap / 2}]
     square via3 [expr {$x + $dx * $reach}] [expr {$y + $dy * $reach}] 0.32
-    set width 0.4
+    set flank 0.4
     set far [expr {$reach + 0.26}]
-    rect metal4 [expr {$x + $dx * $plate - $dy * $width}] [expr {$y + $dy * $plate - $dx * $width}] \
-        [expr {$x + $dx * $far + $dy * $width}] [expr {$y + $dy * $far + $dx * $width}]
+    rect metal4 [expr {$x + $dx * $plate - $dy * $flank}] [expr {$y + $dy * $plate - $dx * $flank}] \
+        [expr {$x + $dx * $far + $dy * $flank}] [expr {$y + $dy * $far + $dx * $flank}]
 }
 
 for {set i -1} {$i <= $rows} {incr i} {
