@@ -48,7 +48,7 @@ set num_threads=1
 let two_pi_f = 2 * 3.141592653589793 * 10k
 set two_pi_f = $&two_pi_f
 echo "level i_dark i_active i_blind det_a det_b out c_vint_fast c_vint_slow c_hold c_joined_fast c_joined_slow" > blocks.txt
-foreach value 0.95 1.04 1.15 1.3 1.5 1.7 1.9 2.1 2.25 2.3
+foreach value 1.0 1.04 1.15 1.3 1.5 1.7 1.9 2.1 2.25 2.3
   alter @vvint[dc] = $value
   alter @vhold[dc] = $value
 

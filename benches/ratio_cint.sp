@@ -4,9 +4,9 @@
 * AC ground. The plates sit at half the supply, near the reset level of vint. The unit
 * counts are those of cells/cint.sch and must change with it. A trim unit counts by its
 * area with the kit's nominal edge growth of 0.15 um against the unit's.
-.param n_trim = 2 trim = 1.5 unit = 2.94
-.csparam n_cf = 5
-.csparam n_cs = {48 + n_trim * ((trim + 0.15) / (unit + 0.15))**2}
+.param n_trim = 2 trim = 2.0 unit = 2.94
+.csparam n_cf = 6
+.csparam n_cs = {52 + n_trim * ((trim + 0.15) / (unit + 0.15))**2}
 .csparam n_ch = 3
 
 xslow all all all vss cint

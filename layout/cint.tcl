@@ -2,14 +2,14 @@
 
 # unit size and counts, as in cells/cint.sch
 set unit 2.94
-set n_cf 5
-set n_cs 48
+set n_cf 6
+set n_cs 52
 set n_ch 3
 
 # Two trim units of CS, smaller than the others, sit point-symmetric about the array's
 # centre. They set the ratio of the windows in steps finer than one CS unit.
 set n_trim 2
-set trim 1.5
+set trim 2.0
 
 # CF fills the centre column from ring to ring, one unit a row, so vint leaves through
 # the north ring with no track along the array. CS fills the columns on both sides, and

@@ -10,7 +10,7 @@ import model_bench as bench  # noqa: E402
 HEADER = " ".join(bench.BLOCK_COLUMNS)
 
 
-LEVELS = (0.95, 1.04, 1.15, 1.3, 1.5, 1.7, 1.9, 2.1, 2.25, 2.3)
+LEVELS = (1.0, 1.04, 1.15, 1.3, 1.5, 1.7, 1.9, 2.1, 2.25, 2.3)
 
 
 def block_rows(c_fast=190e-15, efficiency=1.0, c_rise=None):
@@ -128,7 +128,7 @@ def test_steps_need_both_windows(tmp_path):
 def test_no_clamp_fails():
     flat = [(0.4 + 0.02 * k, 0.0) for k in range(110)]
     with pytest.raises(bench.BenchError):
-        bench.clamp_levels(flat, 0.95, 2.3)
+        bench.clamp_levels(flat, 1.0, 2.3)
 
 
 def test_worse_window_in_either_order():
@@ -171,8 +171,8 @@ def test_measures_must_all_be_printed():
 
 def test_span_over_the_working_range_only(tmp_path):
     path = tmp_path / "blocks.txt"
-    # 3 fF more at 1.15 V, and 20 fF at 0.95 V and 2.3 V, outside the range
-    path.write_text(block_rows(c_rise={1.15: 3e-15, 0.95: 20e-15, 2.3: 20e-15}))
+    # 3 fF more at 1.15 V, and 20 fF at 1.0 V and 2.3 V, outside the range
+    path.write_text(block_rows(c_rise={1.15: 3e-15, 1.0: 20e-15, 2.3: 20e-15}))
     steps = [-3.0] * bench.STEP_LEVELS
     params = bench.model_parameters(bench.read_blocks(path), sweep(), steps, steps)
     spans = bench.capacitance_span(params)
