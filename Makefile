@@ -141,8 +141,8 @@ layout-png: layouts
 # specification's ranges; a record for doc/crossings.rst, not part of CI
 CROSSINGS := ss_cold_high_supply,ff_hot_low_supply,tt_passives_low,tt_passives_high,ss_cold_passives_low,ff_hot_passives_high
 crossings: setup all
-	signoff sim crossings/crossings.toml gain_n gain_p cap ratio stability injection startup \
-	  noise follower sample linearity --corner $(CROSSINGS) --out $(BUILD)/signoff/crossings -j 8
+	signoff sim crossings/crossings.toml gain_n gain_p cap ratio stability injection startup clamp hold_cap \
+	  noise follower sample overrange linearity --corner $(CROSSINGS) --out $(BUILD)/signoff/crossings -j 8
 
 clean:
 	rm -rf $(BUILD)

@@ -75,6 +75,111 @@ inj vint_capacitance (block row, limit 8 fF)
 Fixed
 -----
 
+ota_p's fold nodes on the shared cascode bias
+   With the blind node at 2.90 V, ota_p drives MPI's gate near 2.1 V, and its PMOS output
+   cascodes took vbpc from the bias cell, about vdd less 2.1 V, which put the fold nodes
+   near vdd less 0.95 V. The gain row read 55.4 dB at ff_hot, 3.15 V, extracted (gain
+   bench on 5217e78): M7 had 0.21 V across it against a saturation voltage of 0.38 V.
+   ota_p now biases its own folding sources and cascodes (cells/ota_p.sch): the folding
+   sources take their gate from an internal diode at a quarter of the bias cell's PMOS
+   density, which halves their saturation voltage to 0.31 V at ff_hot, and a triode
+   device over a replica of the cascode sets the cascode gate. A first trial with the
+   cascodes at 12/3 left M7 0.04 V short of saturation with the output at 2.25 V on
+   3.15 V; at 24/3 it keeps 0.12 V there. The fold nodes then sit 0.29 V (ss_cold) to
+   0.56 V (ff_hot) under vdd, about 1.8 times the folding sources' saturation voltage,
+   and the row reads 80.2 dB at its worst (``signoff run signoff/ota_p.toml`` on c372b2c).
+   The drawn cell first had two high-voltage n-wells 1.9 um apart (Magic's nwell.2a and
+   nwell.8); M15 moved to 2.3 um.
+
+Level shifter's p-well junction
+   The kit's p-well to deep n-well diode model has a series resistance of 0.9 nOhm per
+   um2 of area, so a junction of the shifter's real area (117 um2) gave a conductance
+   of 2e11 S, left microamps of error on the shifter's source and moved it by 67 mV
+   (follower bench at tt, schematic, work before 734092a). cells/sf.sch gives the diode
+   an area of 1e-6 and carries the junction as 146 um of edge, within 3 % of the real
+   junction's capacitance from 1.5 to 3 V.
+
+Level shifter and follower line
+   With plain L = 2 um devices for the shifter's sink and the output source, the chain's
+   departure from a straight line over 1.04 to 2.25 V was 0.115 % at tt and 0.158 % at
+   ss_cold against 0.1 %: the sink's current rises once its drain falls under about
+   0.3 V, and the source's output conductance adds to it. Both are self-cascoded now.
+   The output source at L = 2 um also lost 0.96 uA (6 %) to impact ionisation at ff_hot
+   with 1.95 V across it (0.23 % there), so its devices are 4 um long, and MF at L =
+   0.5 um bowed the transfer by 0.5 mV, so it is 1 um long. The chain now departs from a
+   line by 0.036 to 0.048 % (follower bench, corners and the ss, -20 C, 3.15 V, low
+   resistor crossing, schematic, 734092a to fb3a96a). A half-width copy for MF's current
+   spread it three times over the corners; two 4/16 units in series replaced it.
+
+Shifter's gate on the hold
+   With MLS at 80/1 the shifter's gate put 1.72 fF on the hold at 1.0 V at ss_cold,
+   because the sink's knee costs the shifter gain at the bottom (hold_cap bench, scratch
+   configuration). MLS at 40/0.5 has 60 mV less VGS and half the area: 0.33 fF at ss_cold
+   and 0.61 fF at 1.0 V at the ss, -20 C, 3.15 V, low-resistor crossing, 0.32 fF from
+   1.04 V up (fb3a96a). Three more sink sizes gave 0.735, 0.642 and 0.50 fF at that
+   point; the last ran the sink under 3 uA, so it was not taken.
+
+Sample-switch dummies on the small hold
+   The smallest dummies the kit allows (0.42/0.5) hold a whole channel charge while the
+   switch leaves about half of its own on the hold, so they took 2 fF of the hold's 3 fF
+   and gave a step INL of 0.17 to 0.19 % at ss_cold (sample and hold_cap benches,
+   scratch configuration). sh has no dummies now: the step's INL share is 0.037 to
+   0.086 % and its window share 0.037 to 0.078 % over the corners and the crossing
+   (f045a22).
+
+Hold lifted after the pre-charge
+   With the output source at 12 uA, out was still slewing when the pre-charge released
+   the hold, and MLS's 12 fF of overlap to out dragged the hold up by up to 80 mV at
+   ss_cold, depending on the previous line (follower bench, its pre-charge case). The
+   source now runs at 18 times its reference branch, 19 uA at tt, and the lift differs by
+   at most 2.15 mV between a full-scale and a dark previous line (fb3a96a). An MLS drain
+   on a fast copy of out reached the same at 15 uA but put 0.58 to 0.69 fF of gate on
+   the hold inside the range, so it was not kept.
+
+Injection stack's first drawing
+   The first extraction of the smaller stacks read 9.71 fF against 8, with 2.2 fF of
+   wiring and a 24/0.5 MNI (``signoff run signoff/inj.toml`` before 127f6ad). The vint and
+   xn strips are local interconnect only now, the rows sit closer, and MNI is two
+   fingers of 5/0.5: 7.97 fF at ff_hot (127f6ad).
+
+Replica fingers of another width
+   The cascode biases copy MNI, MNC, MPI and MPC at a known density. Written as
+   multi-finger devices of another total width, the copies sat 42 mV apart in threshold
+   (a 16 um PMOS against a 32 um one, because the models bin by total width), and the
+   copy carried 3.9 uA instead of 2.5. Every replica is now one finger of the device it
+   copies.
+
+Clamps that latch
+   A cold clamp that sensed MPI's drain and drew from it latched, and so did a hot clamp
+   that sensed MNI's drain and fed it (5 uA at 1.04 V, clamp bench). The comparators now
+   compare vint with the replica nodes sn and sp. At ff, 85 C, 3.15 V the cold
+   comparator's 1/4 loads dropped 1.7 V and moved its threshold to 2.08 V (2.1 uA drawn
+   at 2.25 V); 8/1 loads and half the tail current mended it.
+
+Injection testbench under the raised floor
+   With the raised range the injection testbench still held vint at 0.60 V, below the
+   NMOS stack's floor of 0.80 V, where MNC has no drain headroom and the hot clamp feeds
+   MNI's drain: 0.013 to 0.041 (injection bench on 3d1a9ef's cells, extracted). The
+   testbench now holds vint at 1.00 V, under the lowest point the frame reaches at any
+   corner: 1.0000 at every corner (signoff sim on a8a7437).
+
+Model table under the hot clamp
+   With the model bench's lowest level at 0.95 V, the hot clamp at ff_hot (it takes
+   hold at 0.98 V) carried the step, and the bench stopped on an active-side
+   efficiency of 0.14 there (model bench at ff_hot on a8a7437). The tables start at
+   1.0 V now.
+
+cint's wiring for the raised range
+   cint's extraction put 9.6 fF on vint and 6.2 fF on the hold, of which about 4 and 3
+   fF did not scale with the unit count (``signoff run signoff/cint.toml`` on 0f97439). CF now fills one column from ring to ring, so vint leaves through the north
+   ring with no track along the array, and the hold leaves east between two dummies:
+   0.92 fF on vint and 0.90 fF on the hold that does not scale, against 1.5 fF a unit
+   (extraction of scratch copies from 5 to 8 CF and 2 to 4 CH units, 6d4df21). A first
+   drawing with 1.0 um gaps and no cuts in the bottom-plate sheet gave a ratio error of
+   2.40 % at ff_hot, because the fast side kept more wiring per unit than CS once the CS
+   wiring dropped; 1.6 um gaps with the sheet cut under the vint and hold jumpers give
+   0.58 to 0.92 %. 1.5 um gaps broke Magic's capm.11 rule at the cuts.
+
 Gate-level sequencer skipping states
    The sequencer as the kit's 1.8 V cells, simulated alone against the RTL in Icarus on
    the same inputs (one-off decks, not kept), skipped counter states. With ngspice's

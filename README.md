@@ -13,11 +13,11 @@ a PMOS follower: 20 nA of difference current moves the output by 1 V.
                               │             │ gp         │ vcp │
            vref_b ─(+)ota_p(−)┴─────────────┘            │     │
                                                            │     vint ─┬─ CF ─ vss
-                                     clamp: cascode biases ┤           ├─ mode ─ CS ─ vss   (park: CS to vrst)
-                                     and vint clamps ──────┼───────────┤─ reset ─ vrst
+                                 clamp: cascode biases ────┤           ├─ mode ─ CS ─ vss   (park: CS to vrst)
+                                 and vint clamps on xn, xp ┤           ├─ reset ─ vrst
                                                            │           └─ sample ─ hold ─┬─ CH ─ vss
            vref_a ─(+)ota_n(−)┬─────────────┐            │ vcn │                      ├─ pre-charge ─ vrst
-                              │             │ gn         │     │                      └─ PMOS follower ─ out
+                              │             │ gn         │     │                      └─ NMOS level shifter ─ PMOS follower ─ out
    vss ─[active 100k]─ det_a ─┴─────────── MNI ── xn ── MNC ──┘
 
  clk, rst_n, speed ─ sequencer (1.8 V) ─ 5 level shifters ─ reset, pre-charge, sample, mode, park
@@ -25,23 +25,30 @@ a PMOS follower: 20 nA of difference current moves the output by 1 V.
 
 The active detector sinks its current through MNI and the blind detector sources its
 current through MPI, so the two 5 uA currents cancel at vint and only the difference is
-integrated. Each injection transistor has a cascode (MNC, MPC) between it and vint, whose
-gate follows its detector node, so the loops no longer load vint as they hold the
-detector nodes. The clamp cell sets those cascode gates and holds vint inside the range
-where both stacks stay saturated when a line goes beyond full scale. A warmer active
-detector pulls vint down, so `out` falls by 1 V at full scale from 2.91 V dark (frame
-testbench at tt, signoff run below).
+integrated. Each injection transistor has a cascode (MNC, MPC) between it and vint. The
+clamp cell biases the cascode gates from replicas of the stacks on a PTAT reference, so
+MNI's drain sits about 4 kT/q above det_a and MPI's drain about 0.1 V under det_b, and
+its two comparators keep vint inside the range where both stacks stay saturated when a
+line goes beyond full scale. The held level goes down one NMOS VGS through a level
+shifter on an isolated p-well, whose drain rides on out so that it does not load the
+hold, and a PMOS follower drives it out. A warmer active detector pulls vint down, so
+`out` falls by 1 V at full scale from about 2.64 V dark.
 
 | Port | Use |
 |---|---|
 | vdd, vss | 3.3 V analog supply (3.15 to 3.45 V) |
 | vddd | 1.8 V logic supply for the sequencer and level-shifter inputs |
 | det_a, det_b | active and blind detector nodes |
-| vref_a, vref_b | detector references, 0.50 V and 2.50 V |
-| vrst | integrator reset and hold pre-charge level, 2.05 V |
+| vref_a, vref_b | detector references, 0.50 V and 2.90 V |
+| vrst | integrator reset and hold pre-charge level, 2.25 V |
 | clk, rst_n, speed | 10 MHz line clock, active-low reset, window select (0: 10 us, 1: 64 us) |
 | out | held output, drives 1 pF |
 | valid | high while `out` holds a settled sample |
+
+The blind detector's bias, vblind, is not a pin of the channel: the bench sets it near
+3.40 V and trims it as the column trim would. It may sit above vdd at 3.15 V, but it must
+come up with vdd or after it, because ahead of vdd it would feed vdd through vint and
+the wells of the PMOS switches.
 
 The drawn core is ota_n, ota_p, inj and cint, each from one Magic script under layout/.
 CH sits in a column of its own beside the CF and CS array, so neither vint nor cs couples
