@@ -35,8 +35,8 @@ C {lab_pin.sym} 120 -470 0 1 {name=l3 lab=det_a}
 C {lab_pin.sym} 120 -500 0 1 {name=l4 lab=vss}
 T {MNI: two fingers of 5/0.5 around one xn strip, one device each so the models bin them as drawn} 180 -455 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 -500 0 0 {name=MNC
-W=1
-L=0.5
+W=1.25
+L=0.6
 nf=1
 mult=2
 ad="'1 * W * 0.29 / 2'"
@@ -52,7 +52,7 @@ C {lab_pin.sym} 640 -530 0 1 {name=l5 lab=vint}
 C {lab_pin.sym} 600 -500 0 0 {name=l6 lab=vcn}
 C {lab_pin.sym} 640 -470 0 1 {name=l7 lab=xn}
 C {lab_pin.sym} 640 -500 0 1 {name=l8 lab=vss}
-T {MNC: two 1/0.5 fingers around one vint strip; vdsat under 0.15 V with the least drain on vint} 700 -455 0 0 0.2 0.2 {}
+T {MNC: two 1.25/0.6 fingers around one vint strip; the longer channel keeps xn still near 1.04 V, the width keeps vdsat under 0.15 V} 700 -455 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1140 -500 0 0 {name=MPI
 W=4
 L=0.5
@@ -73,8 +73,8 @@ C {lab_pin.sym} 1160 -470 0 1 {name=l11 lab=xp}
 C {lab_pin.sym} 1160 -500 0 1 {name=l12 lab=det_b}
 T {MPI: eight fingers of 4/0.5, weak inversion at 5 uA; body on its source} 1220 -455 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1660 -500 0 0 {name=MPC
-W=3.5
-L=0.5
+W=4
+L=0.6
 nf=1
 mult=2
 ad="'1 * W * 0.29 / 2'"
@@ -89,5 +89,5 @@ spiceprefix=X
 C {lab_pin.sym} 1680 -530 0 1 {name=l13 lab=xp}
 C {lab_pin.sym} 1640 -500 0 0 {name=l14 lab=vcp}
 C {lab_pin.sym} 1680 -470 0 1 {name=l15 lab=vint}
-C {lab_pin.sym} 1680 -500 0 1 {name=l16 lab=det_b}
-T {MPC: two 3.5/0.5 fingers around one vint strip in MPI's well; vdsat under 0.15 V at ff, 85 C} 1740 -455 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1680 -500 0 1 {name=l16 lab=xp}
+T {MPC: two 4/0.6 fingers around one vint strip in a well of its own on xp, so its impact ionisation current stays inside the stack; vdsat under 0.15 V at ff, 85 C} 1740 -455 0 0 0.2 0.2 {}

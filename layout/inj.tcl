@@ -18,8 +18,8 @@ proc li_contact {name j dy} {
 
 # device rows, bottom to top: MNI, MNC, MPC, MPI
 device_with mni nfet 5 0.5 2 {viasrc 0}
-device_with mnc nfet 1 0.5 2 {viasrc 0}
-device_with mpc pfet 3.5 0.5 2 {viasrc 0}
+device_with mnc nfet 1.25 0.6 2 {viasrc 0}
+device_with mpc pfet 4 0.6 2 {viasrc 0}
 device mpi pfet 4 0.5 8
 
 set y 0
@@ -59,14 +59,14 @@ short_via mnc 1 0.3
 set y_vcn [gates mnc {0 1} -1 $left_edge 0]
 tap mnc -1 $left(vss)
 
-# MPC: outer strips to xp, the middle strip is vint
+# MPC: outer strips to xp, the middle strip is vint; its own well sits on xp
 set y_xp [expr {[get mpc y] + 0.6}]
 bus mpc {0 2} 0.6 $right(xp)
 set y_vint_p [expr {[get mpc y] - 1.3}]
 li_contact mpc 1 -1.3
 short_via mpc 1 -1.3
 set y_vcp [gates mpc {0 1} 1 $left_edge 0]
-tap mpc -1 $left(det_b)
+tap mpc 1 $right(xp)
 
 # MPI: sources and well at det_b, drains to xp, every gate to gp
 bus mpi {0 2 4 6 8} 1.5 $left(det_b)
@@ -82,9 +82,9 @@ via via2 0 $y_vint_p 0.4
 # trunks
 vwire m1 $left(vss) [expr {$row_y(1) - 0.5}] [expr {$row_y(2) + 0.5}]
 vwire m1 $left(det_a) [expr {$row_y(1) - 2.5}] [expr {$row_y(1) - 1.0}]
-vwire m1 $left(det_b) [expr {$row_y(3) - 0.5}] [expr {$row_y(4) + 2.5}]
+vwire m1 $left(det_b) [expr {$row_y(4) - 0.5}] [expr {$row_y(4) + 2.5}]
 vwire m1 $right(xn) [expr {$row_y(1) + 1.0}] [expr {$y_xn + 0.25}]
-vwire m1 $right(xp) [expr {$y_xp - 0.25}] [expr {$row_y(4) - 1.0}]
+vwire m1 $right(xp) [expr {$row_y(3) - 0.25}] [expr {$row_y(4) - 1.0}]
 
 flatten $cell
 load $cell
