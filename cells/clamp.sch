@@ -179,7 +179,7 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 620 20 0 0 {name=P2
 W=4
 L=4
 nf=1
-mult=6
+mult=5
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -193,10 +193,10 @@ C {lab_pin.sym} 640 -10 0 1 {name=l36 lab=vdd}
 C {lab_pin.sym} 600 20 0 0 {name=l37 lab=d2}
 C {lab_pin.sym} 640 50 0 1 {name=l38 lab=vcn}
 C {lab_pin.sym} 640 20 0 1 {name=l39 lab=vdd}
-T {six units, near MNC's density in MR2} 700 65 0 0 0.2 0.2 {}
+T {five units, near MNC's density in MR2} 700 65 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1140 20 0 0 {name=MR2
-W=1
-L=0.5
+W=1.25
+L=0.6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -274,7 +274,7 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1140 280 0 0 {name=N2
 W=8
 L=2
 nf=2
-mult=4
+mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -288,10 +288,10 @@ C {lab_pin.sym} 1160 250 0 1 {name=l56 lab=vcp}
 C {lab_pin.sym} 1120 280 0 0 {name=l57 lab=g1}
 C {lab_pin.sym} 1160 310 0 1 {name=l58 lab=vss}
 C {lab_pin.sym} 1160 280 0 1 {name=l59 lab=vss}
-T {four units, near MPC's density in MR4} 1220 325 0 0 0.2 0.2 {}
+T {three units, under MPC's density in MR4, which lifts xp toward det_b} 1220 325 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1660 280 0 0 {name=MR4
-W=3.5
-L=0.5
+W=4
+L=0.6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
