@@ -17,7 +17,7 @@ C {ipin.sym} -200 -240 0 0 {name=p10 lab=vbp}
 T {cascode gate biases and vint clamps} -220 -700 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 -500 0 0 {name=M1
 W=8
-L=2
+L=4
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -33,10 +33,10 @@ C {lab_pin.sym} 120 -530 0 1 {name=l1 lab=g1}
 C {lab_pin.sym} 80 -500 0 0 {name=l2 lab=g1}
 C {lab_pin.sym} 120 -470 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 120 -500 0 1 {name=l4 lab=vss}
-T {PTAT core: M2 is four M1 in weak inversion, so r2 sits 2.5 kT/q up} 180 -455 0 0 0.2 0.2 {}
+T {PTAT core: M2 is four M1 in weak inversion, so r2 sits 2.5 kT/q up; 4 um long, because both clamp offsets scale with this current} 180 -455 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 -500 0 0 {name=M2
 W=32
-L=2
+L=4
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -64,7 +64,7 @@ C {lab_pin.sym} 1120 -500 0 0 {name=l11 lab=vss}
 T {sets the PTAT unit, about 0.36 uA at 27 C} 1220 -455 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1660 -500 0 0 {name=MP1
 W=4
-L=4
+L=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -80,10 +80,10 @@ C {lab_pin.sym} 1680 -530 0 1 {name=l12 lab=vdd}
 C {lab_pin.sym} 1640 -500 0 0 {name=l13 lab=d2}
 C {lab_pin.sym} 1680 -470 0 1 {name=l14 lab=d2}
 C {lab_pin.sym} 1680 -500 0 1 {name=l15 lab=vdd}
-T {PMOS unit 4/4, every PTAT source copies it} 1740 -455 0 0 0.2 0.2 {}
+T {PMOS unit 4/8, every PTAT source copies it; the long channel keeps each copy within about 2 %} 1740 -455 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 -240 0 0 {name=MP2
 W=4
-L=4
+L=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -120,7 +120,7 @@ C {lab_pin.sym} 640 -240 0 1 {name=l23 lab=vdd}
 T {start-up: a trickle from the main bias keeps the loop off zero} 700 -195 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1140 -240 0 0 {name=PR
 W=4.4
-L=4
+L=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -177,7 +177,7 @@ C {lab_pin.sym} 120 20 0 1 {name=l35 lab=vss}
 T {flipped follower: holds sn without loading it} 180 65 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 620 20 0 0 {name=P2
 W=4
-L=4
+L=8
 nf=1
 mult=5
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -215,7 +215,7 @@ C {lab_pin.sym} 1160 20 0 1 {name=l43 lab=vss}
 T {MNC's own finger as a diode: vcn puts xn 4 kT/q above det_a at 0.8 V} 1220 65 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1660 20 0 0 {name=NR
 W=8
-L=2
+L=4
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -272,7 +272,7 @@ C {lab_pin.sym} 640 280 0 1 {name=l55 lab=vdd}
 T {flipped follower from vdd; needs under 0.15 V at 3.15 V} 700 325 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1140 280 0 0 {name=N2
 W=8
-L=2
+L=4
 nf=2
 mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -310,7 +310,7 @@ C {lab_pin.sym} 1680 280 0 1 {name=l63 lab=sp}
 T {MPC's own finger as a diode} 1740 325 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 540 0 0 {name=PTH
 W=4
-L=4
+L=8
 nf=1
 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -329,7 +329,7 @@ C {lab_pin.sym} 120 540 0 1 {name=l67 lab=vdd}
 T {four units} 180 585 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 620 540 0 0 {name=MSH
 W=0.42
-L=0.5
+L=1.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -345,10 +345,10 @@ C {lab_pin.sym} 640 510 0 1 {name=l68 lab=ah}
 C {lab_pin.sym} 600 540 0 0 {name=l69 lab=vint}
 C {lab_pin.sym} 640 570 0 1 {name=l70 lab=ohc}
 C {lab_pin.sym} 640 540 0 1 {name=l71 lab=ah}
-T {the only gate on vint for the hot side} 700 585 0 0 0.2 0.2 {}
+T {the only gate on vint for the hot side: minimum width, 1.5 um long to cut its offset} 700 585 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1140 540 0 0 {name=MRH
 W=0.42
-L=0.5
+L=1.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -367,14 +367,14 @@ C {lab_pin.sym} 1160 540 0 1 {name=l75 lab=bh}
 T {compares vint with MNI's drain replica} 1220 585 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1660 540 0 0 {name=RH
 W=0.5
-L=440
+L=425
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1660 510 0 1 {name=l76 lab=ah}
 C {lab_pin.sym} 1660 570 0 1 {name=l77 lab=bh}
 C {lab_pin.sym} 1640 540 0 0 {name=l78 lab=vss}
-T {PTAT offset: takes hold about 0.25 V above sn} 1740 585 0 0 0.2 0.2 {}
+T {PTAT offset: takes hold about 0.22 V above sn, midway between the NMOS floor and 1.04 V} 1740 585 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 800 0 0 {name=MKH1
 W=1
 L=0.5
@@ -414,7 +414,7 @@ C {lab_pin.sym} 640 830 0 1 {name=l85 lab=dh}
 C {lab_pin.sym} 640 800 0 1 {name=l86 lab=dhc}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1140 800 0 0 {name=MLH1
 W=4
-L=1
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -430,9 +430,10 @@ C {lab_pin.sym} 1160 770 0 1 {name=l87 lab=dh}
 C {lab_pin.sym} 1120 800 0 0 {name=l88 lab=dh}
 C {lab_pin.sym} 1160 830 0 1 {name=l89 lab=vss}
 C {lab_pin.sym} 1160 800 0 1 {name=l90 lab=vss}
+T {long mirror: a mismatch here moves the current in RH} 1220 845 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1660 800 0 0 {name=MLH2
 W=4
-L=1
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -469,7 +470,7 @@ C {lab_pin.sym} 120 1060 0 1 {name=l98 lab=vss}
 T {feeds xn, so MNC draws less from vint; gate at vss inside the range} 180 1105 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 1060 0 0 {name=NTC
 W=8
-L=2
+L=4
 nf=2
 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -526,14 +527,14 @@ C {lab_pin.sym} 1680 1060 0 1 {name=l110 lab=vss}
 T {compares vint with MPI's drain replica} 1740 1105 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 100 1320 0 0 {name=RC
 W=0.5
-L=330
+L=276
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 100 1290 0 1 {name=l111 lab=bc}
 C {lab_pin.sym} 100 1350 0 1 {name=l112 lab=ac}
 C {lab_pin.sym} 80 1320 0 0 {name=l113 lab=vss}
-T {PTAT offset: takes hold about 0.3 V under sp} 180 1365 0 0 0.2 0.2 {}
+T {PTAT offset: takes hold about 0.26 V under sp, midway between 2.25 V and the PMOS ceiling} 180 1365 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 1320 0 0 {name=MKC1
 W=1
 L=0.5
