@@ -36,7 +36,7 @@ epp_d pp_d 0 vint 0 1
 epp_g pp_g 0 vcp 0 1
 epp_s pp_s 0 xp 0 1
 epp_b pp_b 0 xp 0 1
-xprobe_p pp_d pp_g pp_s pp_b sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.6 nf=1 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xprobe_p pp_d pp_g pp_s pp_b sky130_fd_pr__pfet_g5v0d10v5 W=3.5 L=0.6 nf=1 ad=0.508 as=1.015 pd=3.79 ps=7.58
 btemp tc 0 v = temper
 
 .param vint_level = 0.8

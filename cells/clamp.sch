@@ -290,7 +290,7 @@ C {lab_pin.sym} 1160 310 0 1 {name=l58 lab=vss}
 C {lab_pin.sym} 1160 280 0 1 {name=l59 lab=vss}
 T {three units, under MPC's density in MR4, which lifts xp toward det_b} 1220 325 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1660 280 0 0 {name=MR4
-W=4
+W=3.5
 L=0.6
 nf=1
 mult=1

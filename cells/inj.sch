@@ -73,7 +73,7 @@ C {lab_pin.sym} 1160 -470 0 1 {name=l11 lab=xp}
 C {lab_pin.sym} 1160 -500 0 1 {name=l12 lab=det_b}
 T {MPI: eight fingers of 4/0.5, weak inversion at 5 uA; body on its source} 1220 -455 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1660 -500 0 0 {name=MPC
-W=4
+W=3.5
 L=0.6
 nf=1
 mult=2
@@ -90,4 +90,4 @@ C {lab_pin.sym} 1680 -530 0 1 {name=l13 lab=xp}
 C {lab_pin.sym} 1640 -500 0 0 {name=l14 lab=vcp}
 C {lab_pin.sym} 1680 -470 0 1 {name=l15 lab=vint}
 C {lab_pin.sym} 1680 -500 0 1 {name=l16 lab=xp}
-T {MPC: two 4/0.6 fingers around one vint strip in a well of its own on xp, so its impact ionisation current stays inside the stack; vdsat under 0.15 V at ff, 85 C} 1740 -455 0 0 0.2 0.2 {}
+T {MPC: two 3.5/0.6 fingers around one vint strip in a well of its own on xp, so its impact ionisation current stays inside the stack; as wide as the 8 fF on vint allows, which puts vdsat near 0.15 V at ff, 85 C} 1740 -455 0 0 0.2 0.2 {}

@@ -19,7 +19,7 @@ proc li_contact {name j dy} {
 # device rows, bottom to top: MNI, MNC, MPC, MPI
 device_with mni nfet 5 0.5 2 {viasrc 0}
 device_with mnc nfet 1.25 0.6 2 {viasrc 0}
-device_with mpc pfet 4 0.6 2 {viasrc 0}
+device_with mpc pfet 3.5 0.6 2 {viasrc 0}
 device mpi pfet 4 0.5 8
 
 set y 0
