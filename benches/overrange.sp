@@ -21,7 +21,8 @@ vdt dtk 0 pwl(0 0 {t0 + 20.8u - 150n} 0 {t0 + 20.8u - 130n} {dt_fs} {t0 + 31.2u 
 
 .control
 set num_threads=1
-save v(out) v(xdut.vint) v(xdut.xcore.gn) v(xdut.xcore.gp) v(det_a) v(det_b)
+save v(out) v(xdut.vint) v(xdut.xcore.gn) v(xdut.xcore.gp) v(det_a) v(det_b) v(xdut.hold)
+save v(xdut.xcore.xfe.xn) v(xdut.xcore.xfe.xp) v(xdut.xcore.xfe.xclamp.oh) v(xdut.xcore.xfe.xclamp.oc)
 tran 50n $&t_stop uic
 let t_ref = t0 + 26.3u
 let t_fs = t0 + 36.7u
@@ -44,5 +45,48 @@ meas tran or_gn_max max v(xdut.xcore.gn) from = $&t_hot_line to = $&t_hot_end
 meas tran or_det_a_min min v(det_a) from = $&t_hot_line to = $&t_hot_end
 meas tran or_gp_min min v(xdut.xcore.gp) from = $&t_cold_line to = $&t_cold_end
 meas tran or_det_b_max max v(det_b) from = $&t_cold_line to = $&t_cold_end
+meas tran or_hot_clamp_max max v(xdut.xcore.xfe.xclamp.oh) from = $&t_hot_line to = $&t_hot_end
+meas tran or_cold_clamp_min min v(xdut.xcore.xfe.xclamp.oc) from = $&t_cold_line to = $&t_cold_end
+
+* Where the following dark line picks up its error. Each line below is compared with a dark
+* line after a dark line: the cascode sources just before the reset, the detector nodes as
+* the next window opens, vint just before the hold joins it, and the hold's lift when its
+* pre-charge lets go. The lines start at t0 plus multiples of 10.4 us.
+let t_dark_end = t0 + 10.4u - 350n
+let t_hot_last = t0 + 52u - 350n
+let t_cold_last = t0 + 72.8u - 350n
+meas tran xn_dark find v(xdut.xcore.xfe.xn) at = $&t_dark_end
+meas tran xn_hot find v(xdut.xcore.xfe.xn) at = $&t_hot_last
+meas tran xp_dark find v(xdut.xcore.xfe.xp) at = $&t_dark_end
+meas tran xp_cold find v(xdut.xcore.xfe.xp) at = $&t_cold_last
+let or_hot_xn_mv = 1000 * (xn_hot - xn_dark)
+let or_cold_xp_mv = 1000 * (xp_cold - xp_dark)
+let t_ref_open = t0 + 10.4u
+let t_hot_open = t0 + 52u
+let t_cold_open = t0 + 72.8u
+meas tran det_a_ref find v(det_a) at = $&t_ref_open
+meas tran det_a_hot find v(det_a) at = $&t_hot_open
+meas tran det_b_ref find v(det_b) at = $&t_ref_open
+meas tran det_b_cold find v(det_b) at = $&t_cold_open
+let or_hot_det_a_uv = 1e6 * (det_a_hot - det_a_ref)
+let or_cold_det_b_uv = 1e6 * (det_b_cold - det_b_ref)
+let t_ref_join = t0 + 10.4u + 6.15u
+let t_hot_join = t0 + 52u + 6.15u
+let t_cold_join = t0 + 72.8u + 6.15u
+let t_ref_lift = t0 + 10.4u + 6.3u
+let t_hot_lift = t0 + 52u + 6.3u
+let t_cold_lift = t0 + 72.8u + 6.3u
+meas tran vint_ref find v(xdut.vint) at = $&t_ref_join
+meas tran vint_hot find v(xdut.vint) at = $&t_hot_join
+meas tran vint_cold find v(xdut.vint) at = $&t_cold_join
+meas tran hold_ref find v(xdut.hold) at = $&t_ref_lift
+meas tran hold_hot find v(xdut.hold) at = $&t_hot_lift
+meas tran hold_cold find v(xdut.hold) at = $&t_cold_lift
+let or_hot_vint_mv = 1000 * (vint_hot - vint_ref)
+let or_cold_vint_mv = 1000 * (vint_cold - vint_ref)
+let or_hot_lift_mv = 1000 * (hold_hot - hold_ref)
+let or_cold_lift_mv = 1000 * (hold_cold - hold_ref)
+print or_hot_xn_mv or_cold_xp_mv or_hot_det_a_uv or_cold_det_b_uv
+print or_hot_vint_mv or_cold_vint_mv or_hot_lift_mv or_cold_lift_mv
 .endc
 .end
