@@ -92,6 +92,12 @@ let det_b_over_xp_mv_225 = xp_mv[2]
 let det_b_over_xp_mv_240 = xp_mv[3]
 let det_b_over_xp_kt_240 = xp_kt[3]
 let mnc_vdsat_080 = n_sat[0]
+let mnc_vdsat_104 = n_sat[1]
+let mnc_vdsat_225 = n_sat[2]
+let mnc_vdsat_240 = n_sat[3]
+let mpc_vdsat_080 = p_sat[0]
+let mpc_vdsat_104 = p_sat[1]
+let mpc_vdsat_225 = p_sat[2]
 let mnc_margin_080 = n_margin[0]
 let mnc_margin_104 = n_margin[1]
 let mnc_margin_225 = n_margin[2]
@@ -104,8 +110,10 @@ let mpc_margin_240 = p_margin[3]
 print xn_over_det_a_kt_080 xn_over_det_a_kt_104 xn_over_det_a_kt_225 xn_over_det_a_kt_240
 print xn_over_det_a_mv_080 xn_over_det_a_mv_240
 print det_b_over_xp_mv_080 det_b_over_xp_mv_104 det_b_over_xp_mv_225 det_b_over_xp_mv_240 det_b_over_xp_kt_240
-print mnc_vdsat_080 mnc_margin_080 mnc_margin_104 mnc_margin_225 mnc_margin_240
-print mpc_vdsat_240 mpc_margin_080 mpc_margin_104 mpc_margin_225 mpc_margin_240
+print mnc_vdsat_080 mnc_vdsat_104 mnc_vdsat_225 mnc_vdsat_240
+print mnc_margin_080 mnc_margin_104 mnc_margin_225 mnc_margin_240
+print mpc_vdsat_080 mpc_vdsat_104 mpc_vdsat_225 mpc_vdsat_240
+print mpc_margin_080 mpc_margin_104 mpc_margin_225 mpc_margin_240
 
 let vint_ff_low = cap[0]
 let vint_ff_high = cap[1]
