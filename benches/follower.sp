@@ -13,7 +13,7 @@ cout out 0 1p
 vhold hold 0 dc 1.65 pwl(0 2.25 1u 2.25 1.01u 1.25 3u 1.25 3.01u 2.25)
 
 * A second copy holds a sample of the previous line on CH, then takes the pre-charge
-* to vrst for two cycles from 1 us. The hold floats from 1.2 us, and the sample switch
+* to vrst for three cycles from 1 us. The hold floats from 1.3 us, and the sample switch
 * would close on it one cycle later. The follower must have settled by the release, or
 * the overlap of MLS to out lifts the hold by an amount that depends on that sample.
 .param previous = 1.04
@@ -28,7 +28,7 @@ xlvl_smp vdd vddd vss smp_l smp smpb lvl
 xlvl_pre vdd vddd vss pre_l pre preb lvl
 vsmp smp_src 0 pwl(0 {vddd} 0.9u {vddd} 0.901u 0)
 rsmp smp_src smp_l 2k
-vpre pre_src 0 pwl(0 0 1u 0 1.001u {vddd} 1.2u {vddd} 1.201u 0)
+vpre pre_src 0 pwl(0 0 1u 0 1.001u {vddd} 1.3u {vddd} 1.301u 0)
 rpre pre_src pre_l 2k
 
 .control
@@ -95,13 +95,13 @@ print settle_fall_us settle_rise_us
 * hold after the pre-charge, one cycle after its release, from a full-scale and a dark sample
 alterparam previous = 1.04
 reset
-tran 0.5n 1.4u
-meas tran hold_after_full find v(hold_pre) at = 1.3u
+tran 0.5n 1.5u
+meas tran hold_after_full find v(hold_pre) at = 1.4u
 let held[0] = hold_after_full
 alterparam previous = 2.25
 reset
-tran 0.5n 1.4u
-meas tran hold_after_dark find v(hold_pre) at = 1.3u
+tran 0.5n 1.5u
+meas tran hold_after_dark find v(hold_pre) at = 1.4u
 let held[1] = hold_after_dark
 let lift_dark_mv = 1000 * (held[1] - 2.25)
 let lift_memory_mv = 1000 * (held[0] - held[1])

@@ -103,7 +103,7 @@ module logic_tb;
             park = !speed_seen;
         end
 
-        expected = {cycle >= window + 1, cycle >= precharge && cycle < precharge + 2, cycle >= precharge + 3 && cycle < window,
+        expected = {cycle >= window + 1, cycle >= precharge && cycle < precharge + 3, cycle >= precharge + 4 && cycle < window,
                     mode, park, since_open >= 5 && !precharged};
 
         // Icarus gets $isunknown wrong on a concatenation, so reduce it instead.
@@ -185,10 +185,10 @@ module logic_tb;
             if (expected_window[line] != 0 && edges - window_start != expected_window[line] * 6 / 10)
                 fail($sformatf("pre-charge of line %0d at cycle %0d", line, edges - window_start));
         end
-        if (!pre_sw && previous_pre && edges - precharge_at != 2)
+        if (!pre_sw && previous_pre && edges - precharge_at != 3)
             fail($sformatf("pre-charge lasted %0d cycles", edges - precharge_at));
-        if (smp_sw && !previous_smp && edges - precharge_at != 3)
-            fail($sformatf("sample closed %0d cycles after pre-charge, expected 3", edges - precharge_at));
+        if (smp_sw && !previous_smp && edges - precharge_at != 4)
+            fail($sformatf("sample closed %0d cycles after pre-charge, expected 4", edges - precharge_at));
 
         if (!smp_sw && previous_smp && rst_n) begin
             sample_close_at = edges;

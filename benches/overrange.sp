@@ -70,12 +70,12 @@ meas tran det_b_ref find v(det_b) at = $&t_ref_open
 meas tran det_b_cold find v(det_b) at = $&t_cold_open
 let or_hot_det_a_uv = 1e6 * (det_a_hot - det_a_ref)
 let or_cold_det_b_uv = 1e6 * (det_b_cold - det_b_ref)
-let t_ref_join = t0 + 10.4u + 6.15u
-let t_hot_join = t0 + 52u + 6.15u
-let t_cold_join = t0 + 72.8u + 6.15u
-let t_ref_lift = t0 + 10.4u + 6.3u
-let t_hot_lift = t0 + 52u + 6.3u
-let t_cold_lift = t0 + 72.8u + 6.3u
+let t_ref_join = t0 + 10.4u + 6.25u
+let t_hot_join = t0 + 52u + 6.25u
+let t_cold_join = t0 + 72.8u + 6.25u
+let t_ref_lift = t0 + 10.4u + 6.4u
+let t_hot_lift = t0 + 52u + 6.4u
+let t_cold_lift = t0 + 72.8u + 6.4u
 meas tran vint_ref find v(xdut.vint) at = $&t_ref_join
 meas tran vint_hot find v(xdut.vint) at = $&t_hot_join
 meas tran vint_cold find v(xdut.vint) at = $&t_cold_join

@@ -99,7 +99,7 @@ C {lab_pin.sym} 1080 -100 0 0 {name=l16 lab=vbs}
 C {lab_pin.sym} 1120 -70 0 1 {name=l17 lab=out}
 C {lab_pin.sym} 1120 -100 0 1 {name=l18 lab=vdd}
 T {36 fingers of 4/4 over 18 of 2/4 (MSB), 18 times MB: 19 uA into out for MF and MLS} 1220 -120 0 0 0.2 0.2 {}
-T {Sized for out to settle from a full-scale step within the two-cycle pre-charge at ss and -20 C.} 1220 -95 0 0 0.2 0.2 {}
+T {Sized for out to settle from a full-scale step within two cycles of the pre-charge at ss and -20 C.} 1220 -95 0 0 0.2 0.2 {}
 T {Any slower, and the overlap of MLS to out lifts the released hold by up to 80 mV.} 1220 -70 0 0 0.2 0.2 {}
 T {L 4 because the L 2 bin leaks 6 % of its current to the well by impact ionisation at 2 V} 1220 -45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2700 -500 0 0 {name=MBB

@@ -122,12 +122,12 @@ next window, so the line during which ``speed`` changes keeps its old length.
    * - Event (cycle from the window's start)
      - 10 us window
      - 64 us window
-   * - pre-charge of the hold, two cycles
-     - 60 and 61
-     - 384 and 385
+   * - pre-charge of the hold, three cycles
+     - 60 to 62
+     - 384 to 386
    * - sample switch closed (hold joined to vint)
-     - 63 to 99
-     - 387 to 639
+     - 64 to 99
+     - 388 to 639
    * - window ends, sample opens
      - 100
      - 640

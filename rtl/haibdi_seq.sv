@@ -79,10 +79,11 @@ module haibdi_seq (
             smp_sw <= 1'b0;
         end else begin
             rst_sw <= count_next > window_next;
-            // Two cycles of pre-charge: in one, the follower is still slewing up and
-            // its gate charge lifts the released hold by up to 50 mV.
-            pre_sw <= count_next >= precharge_next && count_next < precharge_next + 10'd2;
-            smp_sw <= count_next >= precharge_next + 10'd3 && count_next < window_next;
+            // Three cycles of pre-charge: after a line clamped at the floor, the follower
+            // takes most of the third to slew up at ss and -20 C, and released any sooner,
+            // the level shifter's overlap to out lifts the hold by 40 mV.
+            pre_sw <= count_next >= precharge_next && count_next < precharge_next + 10'd3;
+            smp_sw <= count_next >= precharge_next + 10'd4 && count_next < window_next;
         end
     end
 
