@@ -223,7 +223,7 @@ C {lab_pin.sym} 1120 20 0 0 {name=l42 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 1160 50 0 1 {name=l43 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1160 20 0 1 {name=l44 sig_type=std_logic lab=vdd}
 T {PMOS cascode} 1220 65 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1660 20 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1660 20 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=7 spiceprefix=X}
 C {lab_pin.sym} 1660 -10 0 1 {name=l45 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1660 50 0 1 {name=l46 sig_type=std_logic lab=vss}
-T {10.9 pF on the gate of MNI sets the loop crossing near 1.3 MHz} 1740 65 0 0 0.2 0.2 {}
+T {12.7 pF on the gate of MNI, seven units for 60 deg with low resistors and MIM at ss and -20 C} 1740 65 0 0 0.2 0.2 {}

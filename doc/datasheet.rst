@@ -4,7 +4,7 @@ haibdi column readout channel
 haibdi reads one column of an uncooled microbolometer array. It holds an active and a
 blind detector at their bench references by buffered direct injection, integrates the
 difference of their currents on a MIM capacitor over a 10 us or 64 us window, and
-drives the held result out through a PMOS source follower. A difference of 20 nA moves
+drives the held result out through an NMOS level shifter and a PMOS source follower. A difference of 20 nA moves
 ``out`` down by 1 V in either window. It is built in SKY130 from the kit's 5 V MOS
 (g5v0d10v5) on a 3.3 V supply, with a small sequencer in the kit's 1.8 V standard cells.
 
@@ -23,8 +23,10 @@ down.
 In the 10 us window ``vint`` integrates on CF, and in the 64 us window the mode switch
 adds CS. At 60 % of the window the hold capacitor CH is pre-charged to ``vrst`` and then
 joined to ``vint`` until the window ends, so CH is part of each window's capacitance.
-The sample switch then opens, the integrator is reset to ``vrst``, and the follower
-drives the held level out while the next line integrates. A clamp cell keeps ``vint``
+The sample switch then opens, the integrator is reset to ``vrst``, and the held level
+goes down one NMOS VGS through a level shifter in its own p-well, whose drain rides on
+``out`` so that it does not load the hold, and up again through the PMOS follower that
+drives ``out`` while the next line integrates. A clamp cell keeps ``vint``
 inside the range where both injection stacks stay saturated, so a line beyond full
 scale does not open the loops.
 
@@ -57,14 +59,14 @@ Ports
    * - det_b
      - analog
      - held at vref_b
-     - blind detector, fed from vblind (3.0 V)
+     - blind detector, fed from vblind (from 3.4 V, set by the column trim)
    * - vref_a, vref_b
      - reference
-     - 0.50 V, 2.50 V
+     - 0.50 V, 2.90 V
      - detector node references
    * - vrst
      - reference
-     - 2.05 V
+     - 2.25 V
      - integrator reset and hold pre-charge level
    * - clk
      - 1.8 V input
@@ -80,7 +82,7 @@ Ports
      - 0 selects the 10 us window, 1 the 64 us window
    * - out
      - analog output
-     - about 2.9 V dark, 1 V lower at full scale
+     - about 2.65 V dark, 1 V lower at full scale
      - drives the column bus, 1 pF
    * - valid
      - 1.8 V output
@@ -162,14 +164,25 @@ channel integrating, because ngspice has no periodic noise analysis.
 
 .. include:: datasheet_rows.rst
 
-Rows that are not met are listed with their attempts in ``doc/failures.rst`` and stay
-in ``signoff/pending``. The 10 us window is the harder one at the cap-low corner. Before
-the hold joins, ``vint`` integrates on CF alone and falls to about 0.85 V at full scale,
-where the capacitance on ``vint`` rises as the injection cascodes leave saturation (from
-101 fF at 1.35 V to 152 fF at 0.80 V in the model bench's tables at ff_hot, signoff run
-on fb59d7b). The 10 us window is compressed there, so its INL and the mismatch between
-the windows are missed at ff_hot. The model reproduces both windows' full scale there
-within 0.4 %.
+The rows are held at the three corners unless the table names one. The supply row is
+held at tt only, where the specification states it. Over the first line of the frame
+testbench, with the sequencer in Icarus, the channel draws 94.6 uA at tt, 62.1 uA at
+ss_cold and 154.7 uA at ff_hot (signoff run on de39797), so a chip that places many
+columns must budget for the fast, hot case. The bias cell's current follows its
+resistor, so the channel's current rises with low resistors.
+
+The kit's MIM unit moves by +18.7 % at cap high and -16.5 % at cap low (a one-off deck on
+the kit's MIM model), so the full scale moves from 0.850 V at ss_cold to 1.152 V at
+ff_hot. The two windows share CF and CH, so their mismatch stays within 0.69 %.
+
+Both overrange rows, the project's own, are not met. A dark line that follows a line at
+twice full scale reads up to 0.46 % (hot) and 0.17 % (cold) of full scale away from one
+that follows a dark line, at ss_cold. The active loop has only the 300 ns reset to
+settle the detector's step from the previous line and the move of MNI's drain as
+``vint`` comes back from the clamp, and it settles with a time constant of about 130 ns
+at ss_cold. A dark line after an in-range full-scale line is 0.14 % (tt) and 0.24 %
+(ss_cold) off for the same reason. The attempts are listed in ``doc/failures.rst``, and
+the rows stay in ``signoff/pending``.
 
 Curves
 ------
@@ -192,7 +205,7 @@ Curves
 
 .. figure:: loop_gain.png
 
-   Loop gain and phase of the active and blind injection loops, vint at 2.05 V
+   Loop gain and phase of the active and blind injection loops, vint at 2.25 V
    (stability bench at tt, ``make datasheet``).
 
 .. figure:: frame_model.png
@@ -217,6 +230,11 @@ the same dark and full-scale lines, and the row ``model_agreement`` compares the
 full scales. The records too long for CI, the 101-level transfer curve and the frame of
 480 lines, run on the model (``make records``), and their results are in
 ``doc/model_transfer.txt`` and ``doc/model_frame.txt``.
+
+With the parameters of the model bench at tt (signoff run on de39797), the model's
+10 us window has an INL of 0.035 % of full scale against 0.033 % on the transistors, and
+the two INL curves differ by at most 0.018 % of full scale at the linearity bench's six
+levels (0.038 %, 0.050 % and 0.032 % in the 64 us window, ``make records``).
 
 Logic
 -----

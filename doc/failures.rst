@@ -16,35 +16,6 @@ Rows still missed
 Each open row lists its attempts with the figure each gave. A row stays in
 signoff/pending until it is met.
 
-inl_fast (limit 0.5 % FS)
-   Attempt 1, the first cut: 0.26 % at tt, 1.37 % at ff_hot (signoff run, d9a1885).
-   vint fell to 0.68 V at cap low, where MNI leaves saturation.
-   Attempt 2, cascoded injection on a scratch netlist, vrst 2.0 V, clamps at the first
-   sizing: 0.29 % at tt, 3.79 % at ff_hot. The bottom clamp's threshold sat near 0.85 V,
-   inside the range at cap low.
-   Attempt 3, the clamps moved out of the range, the follower at 10 uA and vrst 2.05 V
-   (channel run on the cells of a3ac122, schematic): 0.36 % at tt, 0.56 % at ss_cold,
-   0.63 % at ff_hot. The first 4 nA step came out 2 to 3.5 % short in every corner and
-   the last one 5 % short at ff_hot.
-   Attempt 4, the drawn core extracted, CH in its own column and CF 5, CS 48 (signoff
-   run, 870e803): 0.34 % at tt, 0.49 % at ss_cold, 0.83 % at ff_hot. The range at cap
-   low runs from 2.05 V down to 0.85 V, and both ends lie where the cascode stacks start
-   to leave saturation, so the capacitance on vint rises there.
-
-full_scale_mismatch (limit 2 %)
-   Attempt 1, CF of 5 and CS of 60 units of 18 fF, MPI at L = 0.5 um: 2.4 % at tt (frame
-   at tt). Attempt 2, CF of 4 and CS of 55 units of 19.1 fF: 2.16 % at tt (linearity at
-   tt). Attempt 3, MPI at L = 1 um and MNI at W = 16 um, CF 5 and CS 55: 0.74 % at tt,
-   3.26 % at ff_hot (signoff run, d9a1885). About 45 fF of non-MIM and loop capacitance
-   did not follow the MIM corner.
-   Attempt 4, cascoded injection and CF 6, CS 54, CH 3 (channel run, a3ac122,
-   schematic): 1.34 % at tt, 0.03 % at ss_cold, 4.05 % at ff_hot.
-   Attempt 5, the drawn core extracted, CF 5, CS 48, CH 3 (signoff run, 870e803): 1.22 %
-   at tt, 0.07 % at ss_cold, 3.90 % at ff_hot. About 40 fF of non-MIM capacitance on vint
-   and the hold, the drawn cells' wiring included, does not follow the MIM corner, so
-   the ratio moves 3.9 % between the cap corners; one CS unit moves it by 1.7 %, too
-   coarse to centre the spread, and no unit count puts all three corners inside 2 %.
-
 overrange_hot_recovery and overrange_cold_recovery (limit 0.1 % FS)
    Attempt 1, the first cut with two-diode clamps on both OTA outputs: 4.7 % after a
    line at +40 nA and 65 % after a line at -40 nA (``make overrange`` at tt). In the
@@ -60,6 +31,86 @@ overrange_hot_recovery and overrange_cold_recovery (limit 0.1 % FS)
    At ss_cold MNI's drain sits only 0.08 V above det_a, so the clamped line pushes it
    into the triode region, gn rises 5 mV, and the 0.4 us reset is too short for the loop
    to take it back.
+   Attempt 5, the raised range (vrst 2.25 V, the level shifter, both clamps centred
+   between the range and the stacks): 0.245 % and 0.134 % at tt, 2.01 % and 0.158 % at
+   ss_cold, 0.096 % and 0.076 % at ff_hot (channel run of the overrange testbench on
+   1649a95, extracted). When the next window opened, det_a still sat 0.30 mV (tt) and
+   0.68 mV (ss_cold) above its reference, and at ss_cold the released hold came up
+   41 mV high, because out was still slewing up from the clamp's floor when the
+   two-cycle pre-charge let go.
+   Attempt 6, MNI at 20/1 instead of 5/0.5, so that its drain moves its gate less
+   (signoff sim on a one-off configuration with inj as a schematic, not kept): 0.16 % and 0.12 % at tt,
+   0.33 % and 0.14 % at ss_cold with the pre-charge of attempt 7. Its replica in the
+   clamp cell at the same size moved the cascode bias and put xn at 1.2 V, so the
+   clamp would need a new replica for a gain of about a third.
+   Attempt 7, three cycles of pre-charge (kept): 0.244 % and 0.139 % at tt, 0.458 % and
+   0.169 % at ss_cold, 0.063 % and 0.081 % at ff_hot (signoff run, de39797). The hold's
+   lift is gone (0.06 mV at ss_cold).
+   What is left is the active loop's settling. The line's detector step comes 150 ns
+   before the window opens, and xn returns by 27 to 31 mV when the reset lifts vint, so
+   ota_n has to move gn by 4 to 5 mV inside the 300 ns reset, and det_a decays with
+   about 75 ns at tt and 130 ns at ss_cold (a one-off copy of the overrange testbench
+   that wrote its waveforms, 1649a95). A dark line after an in-range full-scale line is already
+   0.14 % (tt) and 0.24 % (ss_cold) away from one after a dark line (signoff run,
+   de39797). Reaching 0.1 % after twice full scale needs about 1.4 times the loop's
+   bandwidth at ss_cold, and the loop's second pole (MNI's transconductance over the
+   column's 2 pF, near 6.4 MHz) leaves no room for it inside the 60 deg margin, which is
+   65.4 deg at ff_hot today. Both rows stay open.
+
+Non-MIM capacitance on vint and the hold (the plan's budget, 17 fF)
+   Attempt 1, the first range with the drawn cells' wiring: about 33 fF at tt (cell by
+   cell, 870e803). Attempt 2, the raised range with cint redrawn and the level shifter:
+   16.8 fF at 1.65 V at tt (a one-off deck of each cell alone, 7ff7eb4). Attempt 3, MPC in
+   its own well and the clamps recentred: 18.0, 16.3 and 16.6 fF at 1.04, 1.65 and 2.25 V
+   at tt, and 19.6 fF at 1.04 V at ss_cold (the same deck, de39797). The bottom of the
+   range is over because the loops' load rises there (the front end's share is 11.2 fF
+   against 9.4 fF in mid-range), and the wire estimates between cells (2 fF against
+   1 fF) and the switches (2.1 fF against 1.5 fF) are over their shares. The rows the
+   budget serves are met with room: the capacitance span on vint is at most 2.4 fF, the
+   window mismatch at most 0.69 % and the 10 us INL at most 0.074 % (signoff run,
+   de39797).
+
+Fixed
+-----
+
+inl_fast and full_scale_mismatch on the raised range
+   Four attempts on the first range are kept below. On the raised range (vrst 2.25 V,
+   the level shifter, cascodes at L = 0.6 um) with cint at CF 5, CS 48 the rows read
+   0.80 % at ff_hot and 2.53 % at ss_cold (signoff sim of the linearity testbench on
+   a8a7437, extracted). With CF 6, CS 52 and two 2.0 um trim units they read 0.465 % and
+   1.00 % at ff_hot, with the capacitance span on vint still 11.8 fF there (7ff7eb4).
+   With MPC in its own well on xp and both clamps' thresholds centred, the span is 1.5
+   to 2.4 fF and the rows read 0.074 % (ff_hot) and 0.69 % (ss_cold) at their worst
+   (signoff run, de39797).
+
+inl_fast on the first range (limit 0.5 % FS)
+   Attempt 1, the first cut: 0.26 % at tt, 1.37 % at ff_hot (signoff run, d9a1885).
+   vint fell to 0.68 V at cap low, where MNI leaves saturation.
+   Attempt 2, cascoded injection on a scratch netlist, vrst 2.0 V, clamps at the first
+   sizing: 0.29 % at tt, 3.79 % at ff_hot. The bottom clamp's threshold sat near 0.85 V,
+   inside the range at cap low.
+   Attempt 3, the clamps moved out of the range, the follower at 10 uA and vrst 2.05 V
+   (channel run on the cells of a3ac122, schematic): 0.36 % at tt, 0.56 % at ss_cold,
+   0.63 % at ff_hot. The first 4 nA step came out 2 to 3.5 % short in every corner and
+   the last one 5 % short at ff_hot.
+   Attempt 4, the drawn core extracted, CH in its own column and CF 5, CS 48 (signoff
+   run, 870e803): 0.34 % at tt, 0.49 % at ss_cold, 0.83 % at ff_hot. The range at cap
+   low runs from 2.05 V down to 0.85 V, and both ends lie where the cascode stacks start
+   to leave saturation, so the capacitance on vint rises there.
+
+full_scale_mismatch on the first range (limit 2 %)
+   Attempt 1, CF of 5 and CS of 60 units of 18 fF, MPI at L = 0.5 um: 2.4 % at tt (frame
+   at tt). Attempt 2, CF of 4 and CS of 55 units of 19.1 fF: 2.16 % at tt (linearity at
+   tt). Attempt 3, MPI at L = 1 um and MNI at W = 16 um, CF 5 and CS 55: 0.74 % at tt,
+   3.26 % at ff_hot (signoff run, d9a1885). About 45 fF of non-MIM and loop capacitance
+   did not follow the MIM corner.
+   Attempt 4, cascoded injection and CF 6, CS 54, CH 3 (channel run, a3ac122,
+   schematic): 1.34 % at tt, 0.03 % at ss_cold, 4.05 % at ff_hot.
+   Attempt 5, the drawn core extracted, CF 5, CS 48, CH 3 (signoff run, 870e803): 1.22 %
+   at tt, 0.07 % at ss_cold, 3.90 % at ff_hot. About 40 fF of non-MIM capacitance on vint
+   and the hold, the drawn cells' wiring included, does not follow the MIM corner, so
+   the ratio moves 3.9 % between the cap corners; one CS unit moves it by 1.7 %, too
+   coarse to centre the spread, and no unit count puts all three corners inside 2 %.
 
 inj vint_capacitance (block row, limit 8 fF)
    Attempt 1, the first cut's MNI 16/1 and MPI 12/1: 14.3 fF at 0.8 V (cap bench at tt,
@@ -71,9 +122,8 @@ inj vint_capacitance (block row, limit 8 fF)
    cascode alone gave 6.9 fF at tt but 13.6 fF at ff_hot, and put 13 to 48 fF of loop
    load on vint, so it was not taken. The cascodes keep the channel's rows closer to
    their limits than a cell that meets this row, so the row stays open.
-
-Fixed
------
+   On the raised range the stacks were redrawn smaller (below, "Injection stack's first
+   drawing"), and the row is met.
 
 ota_p's fold nodes on the shared cascode bias
    With the blind node at 2.90 V, ota_p drives MPI's gate near 2.1 V, and its PMOS output
@@ -171,14 +221,15 @@ Model table under the hot clamp
 
 cint's wiring for the raised range
    cint's extraction put 9.6 fF on vint and 6.2 fF on the hold, of which about 4 and 3
-   fF did not scale with the unit count (``signoff run signoff/cint.toml`` on 0f97439). CF now fills one column from ring to ring, so vint leaves through the north
-   ring with no track along the array, and the hold leaves east between two dummies:
-   0.92 fF on vint and 0.90 fF on the hold that does not scale, against 1.5 fF a unit
-   (extraction of scratch copies from 5 to 8 CF and 2 to 4 CH units, 6d4df21). A first
-   drawing with 1.0 um gaps and no cuts in the bottom-plate sheet gave a ratio error of
-   2.40 % at ff_hot, because the fast side kept more wiring per unit than CS once the CS
-   wiring dropped; 1.6 um gaps with the sheet cut under the vint and hold jumpers give
-   0.58 to 0.92 %. 1.5 um gaps broke Magic's capm.11 rule at the cuts.
+   fF did not scale with the unit count (``signoff run signoff/cint.toml`` on 0f97439).
+   CF now fills one column from ring to ring, so vint leaves through the north ring with
+   no track along the array, and the hold leaves east between two dummies: 0.92 fF on
+   vint and 0.90 fF on the hold that does not scale, against 1.5 fF a unit (extraction
+   of scratch copies from 5 to 8 CF and 2 to 4 CH units, 6d4df21). A first drawing with
+   1.0 um gaps and no cuts in the bottom-plate sheet gave a ratio error of 2.40 % at
+   ff_hot, because the fast side kept more wiring per unit than CS once the CS wiring
+   dropped; 1.6 um gaps with the sheet cut under the vint and hold jumpers give 0.58 to
+   0.92 %. 1.5 um gaps broke Magic's capm.11 rule at the cuts.
 
 Gate-level sequencer skipping states
    The sequencer as the kit's 1.8 V cells, simulated alone against the RTL in Icarus on

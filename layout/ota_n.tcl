@@ -1,4 +1,4 @@
-# ota_n: folded-cascode OTA with a PMOS input pair and 6 MIM units on out
+# ota_n: folded-cascode OTA with a PMOS input pair and 7 MIM units on out
 
 set cell ota_n
 set top ${cell}_draft
@@ -142,7 +142,7 @@ vwire m1 $right(out) [expr {$row_y(3) + 1}] [expr {$y_out + 0.5}]
 
 # compensation MIM over the devices, its bottom plates at vss
 set cap_y [expr {($row_lo(1) + $row_hi(7)) / 2}]
-set y_bar [mim -33.06 [expr {$cap_y - 15.8}] {{0 0} {1 0} {2 0} {0 1} {1 1} {2 1}}]
+set y_bar [mim -33.06 [expr {$cap_y - 15.8}] {{0 0} {1 0} {2 0} {0 1} {1 1} {2 1} {1 2}}]
 
 # bottom plates down to the vss bar
 vwire m3 0 [expr {$cap_y - 30.5}] $y_vss 2.0

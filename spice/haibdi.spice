@@ -27,21 +27,18 @@ xlvl_smp vdd vddd vss smp_l smp smpb lvl
 xlvl_mode vdd vddd vss mode_l mode modeb lvl
 xlvl_park vdd vddd vss park_l park parkb lvl
 
-* Non-MIM capacitance on the integration and hold nodes at typical, cell by cell, from
-* an ac run at 100 kHz with each cell alone in the integrating state (a one-off deck, not
-* kept) and, for the drawn cells, from their extraction; the budget is 17 fF for both:
-*   vint  inj (MNC, MPC and their wiring, cap bench extracted) 10.2 fF at 2.0 V, 18.8 fF
-*         at 0.8 V where MNC leaves saturation; clamp (sense gates, clamp sources)
-*         1.5 to 2.1 fF; intg (reset PMOS, mode gate) 1.6 fF; sh (sample gate) 0.55 fF;
-*         cint wiring 6.5 fF (1.8 of it to cs, parked in the 10 us window); wire
-*         between cells 1.5 fF: about 22 fF
-*   hold  sf (MF, mostly overlap to vss) 4.6 fF; sh (sample gate, dummies, pre-charge)
-*         2.5 to 3.0 fF; cint wiring 2.9 fF; wire 0.5 fF: about 11 fF
-* Together about 33 fF, over the budget; the 10 us window's full scale (1.015 V at tt,
-* signoff run) puts 37 fF beside the MIM. cint adds about 1.1 fF of metal over each
-* unit's own plate, which scales with the unit count and so moves both windows alike.
-* The loops' load on vint is 1 to 3 fF between 1.0 and 2.0 V with the cascodes and rises
-* steeply below 0.9 V.
+* Non-MIM capacitance on the integration and hold nodes at tt, cell by cell, from an ac
+* run at 10 kHz with each cell alone in the 10 us window (a one-off deck on de39797, not
+* kept), inj and the OTAs from their extraction and cint's wiring from extractions of
+* copies with other unit counts (6d4df21). Figures at 1.04, 1.65 and 2.25 V:
+*   vint  front end (inj's stacks and wiring, the clamps' sense gates, the loops' load)
+*         11.2, 9.4 and 9.7 fF; intg (reset PMOS, mode gate) 1.6 fF; sh (sample gate)
+*         0.55 fF; cint wiring that does not scale with the units 0.92 fF; wire 1.5 fF
+*   hold  sh (sample and pre-charge switches) 0.82 fF; sf (the shifter's gate) 0.15,
+*         0.08 and 0.07 fF; cint wiring 0.90 fF; wire 0.5 fF
+* Together 18.0, 16.3 and 16.6 fF against the 17 fF budget, 19.6 fF at 1.04 V at ss_cold,
+* where the loops' load rises. cint adds about 1.5 fF of metal over each unit's plate,
+* which scales with the unit count and so moves both windows alike.
 
 * estimated wire loads between cells, 0.1 fF/um; the wiring inside the drawn cells
 * (inj, cint, ota_n, ota_p) comes from their extraction

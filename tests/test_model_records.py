@@ -87,3 +87,13 @@ def test_inl_difference_needs_levels_inside_the_curve():
     model_outputs = [2.25 - c / 20e-9 for c in model_currents]
     with pytest.raises(records.RecordError):
         records.inl_difference_pct(model_currents, model_outputs, [0.0, 10e-9, 30e-9], [2.25, 1.75, 0.75])
+
+
+def test_inl_difference_takes_a_top_level_rounded_past_the_curve():
+    model_currents = [20e-9 * k / 100 for k in range(101)]
+    model_outputs = [2.25 - c / 20e-9 for c in model_currents]
+    currents = [0.0, 10e-9, 20e-9 + 5e-15]
+    outputs = [2.25 - c / 20e-9 for c in currents]
+    assert records.inl_difference_pct(model_currents, model_outputs, currents, outputs) == pytest.approx(0, abs=1e-6)
+    with pytest.raises(records.RecordError):
+        records.inl_difference_pct(model_currents, model_outputs, [0.0, 10e-9, 20.01e-9], outputs)
