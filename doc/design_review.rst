@@ -6,10 +6,14 @@ second reading added three cases on injection efficiency, overrange and line tim
 (rows 10 to 12). The first cut was then read at the corners and at crossings (rows 13 to
 17), the changed headroom plan once more (rows 18 to 21), and the cascoded front end that
 answers them by a reviewer who had only the specification and the change (rows 22 to 26).
+The raised range was read the same way (rows 28 to 33), and so was the three-cycle
+pre-charge that came out of the overrange work (rows from 34).
 Each finding gives the case that fails, how serious it is, what was done, and the run that
 covers it. "Signoff run" means ``signoff run signoff/haibdi.toml`` and "crossings run"
-means ``make crossings``; rows 1 to 12 cite the design of commit d9a1885 and rows 13 to 26
-that of commit 870e803, where the drawn core is simulated from its extraction.
+means ``make crossings``; rows 1 to 12 cite the design of commit d9a1885, rows 13 to 26
+that of commit 870e803 and rows 28 onwards that of commit 59bc8b1, where the drawn core
+is simulated from its extraction. Where a later design changed a row's figure, the row
+names that run.
 
 .. list-table::
    :header-rows: 1
@@ -205,9 +209,12 @@ that of commit 870e803, where the drawn core is simulated from its extraction.
    * - 19
      - A 20 fF budget misses the mismatch row; 17 fF is needed.
      - serious
-     - Not reached: about 33 fF, cell by cell in spice/haibdi.spice.
-     - signoff run, full_scale_mismatch as in row 13.
-     - open, listed in signoff/pending
+     - Not reached: about 33 fF on the first range. On the raised range 16.3 fF in
+       mid-range and 18.0 fF at the range's bottom at tt (cell by cell in
+       spice/haibdi.spice, de39797).
+     - signoff run on 59bc8b1: full_scale_mismatch 0.67 % at ff_hot, the row the budget
+       serves.
+     - open for the budget, listed in signoff/pending; the row is met
    * - 20
      - vrst has no margin at either end, and a constant-gm bias at low resistance adds
        18 to 36 mV to the follower's VSG.
@@ -215,8 +222,9 @@ that of commit 870e803, where the drawn core is simulated from its extraction.
      - The follower runs at 10 uA, the least that settles the hold after a two-cycle
        pre-charge, with MF at 20 fingers. Its current still comes from the bias cell.
      - follower bench: the highest hold is 2.11 V at ss_cold and 2.06 V at ss, -20 C,
-       3.15 V with low resistors, against vrst 2.05 V (crossings run).
-     - met with 10 mV to spare; the current's source is listed
+       3.15 V with low resistors, against vrst 2.05 V (crossings run). The level shifter
+       of row 28 replaced this follower.
+     - superseded by row 28
    * - 21
      - The gain row at the three corners cannot see the crossing where the gain is
        lost.
@@ -231,8 +239,9 @@ that of commit 870e803, where the drawn core is simulated from its extraction.
      - serious
      - Confirmed on the channel. The bottom needs about 0.1 V more room than vrst,
        vref_a and the cascodes' saturation leave.
-     - signoff run: inl_fast 0.83 % at ff_hot.
-     - open, listed in signoff/pending
+     - signoff run: inl_fast 0.83 % at ff_hot. On the raised range (rows 28 to 33)
+       0.091 % at ff_hot (signoff run on 59bc8b1).
+     - fixed by the raised range
    * - 23
      - The bottom sense PMOS draws its current from vcn and moves the cascode bias
        inside the range (C at 0.8 V 89 fF with it, 40 fF without).
@@ -246,7 +255,9 @@ that of commit 870e803, where the drawn core is simulated from its extraction.
        5.7 mV while clamped, and the 0.4 us reset is 3.3 loop time constants.
      - serious
      - Confirmed; the thresholds cannot follow xn and xp without the room of row 22.
-     - signoff run, as row 15.
+       On the raised range the clamps hold the stacks saturated, and what is left is the
+       loop's settling inside the reset (doc/failures.rst).
+     - signoff run on 59bc8b1: 0.437 % (hot) and 0.147 % (cold) at ss_cold.
      - open, listed in signoff/pending
    * - 25
      - The plan did not say where the bottom sense PMOS's body goes; on vdd the clamp
@@ -259,9 +270,10 @@ that of commit 870e803, where the drawn core is simulated from its extraction.
      - The full-scale mismatch has no margin left: the front end's mean C moves
        7.1 to 11.5 fF between tt and ff_hot.
      - moderate
-     - Confirmed on the extracted core.
-     - signoff run: 3.90 % at ff_hot.
-     - open, listed in signoff/pending
+     - Confirmed on the extracted core. The raised range flattened the capacitance on
+       vint, and cint's two trim units centre the ratio.
+     - signoff run: 3.90 % at ff_hot on 870e803, 0.67 % at ff_hot on 59bc8b1.
+     - fixed by the raised range
    * - 27
      - An ``rst_n`` asserted inside a 64 us line opens the mode switch and closes the
        park switch on the same edge, the one case without an idle cycle between two
@@ -279,3 +291,119 @@ that of commit 870e803, where the drawn core is simulated from its extraction.
        test asserts ``rst_n`` on the speed pin's sampling edge in both directions and
        at 200 random points (0 failures and 0 unknown outputs, signoff run).
      - harmless, shown
+   * - 28
+     - A 40 um level shifter with its drain on vdd puts 12.3 fF of overlap on the hold, which
+       does not follow the MIM corner, spoils the window mismatch and couples vdd into
+       the held level.
+     - serious
+     - The shifter MLS (40/0.5, own p-well over deep n-well, body on its source) has its
+       drain on out, and one source at out feeds it and the PMOS follower.
+     - hold_cap testbench (ac on the hold, CH removed, 1.0 to 2.4 V): 0.98, 1.17 and 0.93 fF
+       at tt, ss_cold and ff_hot against 3 (signoff run), at most 2.46 fF at the
+       crossings; full_scale_mismatch at most 0.67 % (signoff run) and 0.66 % (crossings
+       run).
+     - covered
+   * - 29
+     - ota_p has no working point at 3.15 V with its inputs at 2.90 V: the shared cascode
+       bias puts its fold nodes near vdd less 1.0 V and the locked gain row fails.
+     - serious
+     - ota_p biases its own folding sources and cascodes (doc/failures.rst), so the fold
+       nodes sit 0.29 V (ss_cold) to 0.56 V (ff_hot) under vdd (c372b2c).
+     - ``signoff run signoff/ota_p.toml``: 80.2 dB at its worst, ss_cold at 3.15 V, and at
+       least 79.8 dB at the crossings.
+     - covered
+   * - 30
+     - The top leaves no room for the cold clamp: its threshold spread reaches into the
+       first step at one end and lets MPC leave saturation before 40 nA is clamped at the
+       other.
+     - serious
+     - Every source near det_b needs at most 0.15 V, MPI's drain sits at most 0.17 V under
+       det_b, and vrst is 2.25 V. The cold comparator compares vint with the replica
+       node sp rather than MPI's drain, because a cold clamp that sensed MPI's drain
+       latched (doc/failures.rst).
+     - clamp testbench: the cold clamp takes hold at 2.41 to 2.51 V over the corners and
+       2.39 to 2.53 V over the crossings, over the range's top of 2.25 V; its current
+       changes by at most 0.16 pA over the range (signoff run). The cap testbench puts
+       MPC's saturation voltage at 0.150 V at 2.25 V and 0.154 V at 2.4 V at ff_hot.
+     - covered; overrange_cold_recovery stays open for the loop's settling (row 24)
+   * - 31
+     - inj's locked points (0.8 V and 2.4 V) sit on the stacks' edges, so the row keeps
+       failing and says nothing about the range the channel uses.
+     - serious
+     - MNI's drain follows a PTAT replica bias, the cascodes' saturation voltages are at most
+       0.15 V inside the range, and MPC sits in its own well on xp, so both stacks stay
+       saturated at the row's points.
+     - cap testbench (``signoff run signoff/inj.toml``): xn sits 4.0 to 5.5 kT/q above det_a
+       (4.5 to 5.4 inside the range, over 5 near the top because xn follows vint through
+       MNC), det_b less xp is 0.10 to 0.17 V, MNC keeps 0.03 V over its saturation
+       voltage at 0.8 V at ff_hot and at least 0.27 V from 1.04 V, and the row reads
+       7.97 fF at ff_hot. At ff, 85 C, 3.45 V with high passives it reads 8.23 fF
+       (crossings run).
+     - covered at the corners; the crossing is listed in signoff/pending
+   * - 32
+     - The fallback (switching part of CH's bottom plate) would cost about 1.3 % of full
+       scale per fF of level-dependent hold capacitance and put the follower back on the
+       hold.
+     - moderate
+     - Not built: it was needed only if the shifter's sink fell short at its narrowest
+       crossing.
+     - follower testbench: the sink keeps 0.104 V over its saturation voltage at a hold of
+       1.04 V at ss, -20 C, 3.15 V with low resistors and MIM (crossings run).
+     - not needed
+   * - 33
+     - vblind ahead of vdd at power-up feeds about 28 uA a column into vdd through vint and
+       the PMOS switches' wells.
+     - moderate
+     - The README states the order (vblind with vdd or after it), and the start-up testbench
+       ramps vblind with vdd.
+     - startup testbench: both detector nodes within 5 mV after 11.5 us at the worst
+       (ss_cold, 1 us ramp, signoff run) and at most 11.1 us at the crossings.
+     - covered
+   * - 34
+     - The plan's own currents (about 10 uA into out at ss, -20 C) would end the slew from
+       the hot clamp's floor in about 160 ns, before a two-cycle pre-charge lets go, so
+       either out's source is short at ss_cold or the 40 mV lift has another cause.
+     - moderate
+     - Measured, not estimated: in the overrange testbench at ss_cold out was still 255 mV
+       short when the two-cycle pre-charge released the hold (a copy of the testbench
+       that wrote its waveforms, 1649a95). The output source runs near 10 uA with high
+       resistors at ss, -20 C (follower bench, crossings run), and the swing from the
+       floor is larger than the plan's step.
+     - overrange testbench, the hold's lift after a hot line: 41 mV at ss_cold with two
+       cycles (1649a95), 0.02 mV with three (signoff run).
+     - covered
+   * - 35
+     - The third cycle leaves only 30 to 65 ns of slack against the slew; mismatch in the
+       weak-inversion source and sink, or a bus of 1.3 pF, could bring back a lift of
+       about 30 mV.
+     - moderate
+     - The bus load was raised to 1.3 pF in one run at ss_cold: the lift stays under 1 mV.
+       A mismatch run of sf in the overrange testbench was not made.
+     - overrange testbench at ss_cold with 0.3 pF more on out (signoff sim on a one-off copy,
+       59bc8b1): lift 0.62 mV, hot error 0.455 % against 0.437 % at 1 pF.
+     - bus load covered; mismatch not run
+   * - 36
+     - No figure guards the lift, so a regression would pass CI.
+     - minor
+     - The project's overrange rows hold the dark line after a line at twice full scale of
+       each sign at every corner (10 us window) to 0.1 %, and the testbench prints the
+       hold's lift.
+     - signoff run: overrange_hot_recovery and overrange_cold_recovery.
+     - covered (both rows open for another cause, row 24)
+   * - 37
+     - The held level does not depend on the join cycle, so only the sequencer's testbench
+       can catch counts left at the old values.
+     - minor
+     - The logic testbench checks the pre-charge at 60 to 62 (384 to 386), one idle cycle,
+       and the sample from 64 (388) in both windows and across speed changes, and the
+       fault sample_one_cycle_early (sample at 63) must fail it.
+     - signoff run: logic_bench 0 failures; the fault is caught.
+     - covered
+   * - 38
+     - The plan's 0.86 of the step at the join is now about 0.91; vint's lowest point before
+       the join is still above the range's bottom at cap low.
+     - minor
+     - No change needed. The frame bench prints vint's lowest point before and after the join
+       (row 1).
+     - frame testbench at the three corners (signoff run).
+     - covered

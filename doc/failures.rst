@@ -45,7 +45,9 @@ overrange_hot_recovery and overrange_cold_recovery (limit 0.1 % FS)
    clamp would need a new replica for a gain of about a third.
    Attempt 7, three cycles of pre-charge (kept): 0.244 % and 0.139 % at tt, 0.458 % and
    0.169 % at ss_cold, 0.063 % and 0.081 % at ff_hot (signoff run, de39797). The hold's
-   lift is gone (0.06 mV at ss_cold).
+   lift is gone (0.06 mV at ss_cold). With ota_n at seven MIM units, for its phase
+   margin at a crossing (below), the rows read 0.305 % and 0.144 % at tt, 0.437 % and
+   0.147 % at ss_cold, 0.011 % and 0.102 % at ff_hot (signoff run, 59bc8b1).
    What is left is the active loop's settling. The line's detector step comes 150 ns
    before the window opens, and xn returns by 27 to 31 mV when the reset lifts vint, so
    ota_n has to move gn by 4 to 5 mV inside the 300 ns reset, and det_a decays with
@@ -54,8 +56,9 @@ overrange_hot_recovery and overrange_cold_recovery (limit 0.1 % FS)
    0.14 % (tt) and 0.24 % (ss_cold) away from one after a dark line (signoff run,
    de39797). Reaching 0.1 % after twice full scale needs about 1.4 times the loop's
    bandwidth at ss_cold, and the loop's second pole (MNI's transconductance over the
-   column's 2 pF, near 6.4 MHz) leaves no room for it inside the 60 deg margin, which is
-   65.4 deg at ff_hot today. Both rows stay open.
+   column's 2 pF, near 6.4 MHz) leaves no room for it inside the 60 deg margin, which
+   already needed a seventh compensation unit at ss, -20 C with low passives. Both rows
+   stay open.
 
 Non-MIM capacitance on vint and the hold (the plan's budget, 17 fF)
    Attempt 1, the first range with the drawn cells' wiring: about 33 fF at tt (cell by
@@ -66,9 +69,9 @@ Non-MIM capacitance on vint and the hold (the plan's budget, 17 fF)
    range is over because the loops' load rises there (the front end's share is 11.2 fF
    against 9.4 fF in mid-range), and the wire estimates between cells (2 fF against
    1 fF) and the switches (2.1 fF against 1.5 fF) are over their shares. The rows the
-   budget serves are met with room: the capacitance span on vint is at most 2.4 fF, the
-   window mismatch at most 0.69 % and the 10 us INL at most 0.074 % (signoff run,
-   de39797).
+   budget serves are met with room: the capacitance span on vint is at most 2.9 fF, the
+   window mismatch at most 0.67 % and the 10 us INL at most 0.091 % (signoff run,
+   59bc8b1).
 
 Fixed
 -----
@@ -81,7 +84,8 @@ inl_fast and full_scale_mismatch on the raised range
    1.00 % at ff_hot, with the capacitance span on vint still 11.8 fF there (7ff7eb4).
    With MPC in its own well on xp and both clamps' thresholds centred, the span is 1.5
    to 2.4 fF and the rows read 0.074 % (ff_hot) and 0.69 % (ss_cold) at their worst
-   (signoff run, de39797).
+   (signoff run, de39797), and 0.091 % and 0.67 %, both at ff_hot, with ota_n's seventh
+   MIM unit (59bc8b1).
 
 inl_fast on the first range (limit 0.5 % FS)
    Attempt 1, the first cut: 0.26 % at tt, 1.37 % at ff_hot (signoff run, d9a1885).
@@ -124,6 +128,14 @@ inj vint_capacitance (block row, limit 8 fF)
    their limits than a cell that meets this row, so the row stays open.
    On the raised range the stacks were redrawn smaller (below, "Injection stack's first
    drawing"), and the row is met.
+
+Active loop's margin with low passives
+   On the raised range, at ss, -20 C, 3.15 V with low resistors and MIM (more bias
+   current and less compensation, so the loop crosses higher), the active loop's phase
+   margin read 59.9 deg (crossings run on de39797). ota_n's compensation has seven
+   MIM units now instead of six, 12.7 pF on gn: 64.5 deg there on the schematic cells
+   against 60.9 deg with six (one-off configuration, not kept), and the figures of the
+   crossings run on 59bc8b1 in doc/crossings.rst.
 
 ota_p's fold nodes on the shared cascode bias
    With the blind node at 2.90 V, ota_p drives MPI's gate near 2.1 V, and its PMOS output

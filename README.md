@@ -59,57 +59,56 @@ into the held sample.
 ## Results
 
 These are the rows of the specification and the project's own rows, from `signoff run
-signoff/haibdi.toml` on the design of commit de39797 (21 December 2026), with the drawn
+signoff/haibdi.toml` on the design of commit 59bc8b1 (21 December 2026), with the drawn
 core (ota_n, ota_p, inj, cint) simulated from its extraction (capacitance only) and the
 other cells from their schematics. A row is held at tt, ss_cold and ff_hot unless the
-table says tt only. That run ended SIGNOFF FAIL because signoff/pending still listed
-inl_fast and full_scale_mismatch, which it met. Both are off the list now, and every
-other failing item stands in signoff/pending. doc/datasheet.rst carries the same rows,
-generated from the run's values.
+table says tt only. The verdict of that run is SIGNOFF OPEN: every failing item stands
+in signoff/pending. doc/datasheet.rst carries the same rows, generated from the run's
+values.
 
 | Row | Limit | tt | Worst corner | Source | Status |
 |---|---|---|---|---|---|
-| full_scale_typical (tt only) | 0.95 to 1.05 V | 0.988 V | | extracted core, frame | met |
-| full_scale | 0.80 to 1.20 V | 0.988 V | 0.850 V ss_cold, 1.152 V ff_hot | extracted core, frame | met |
+| full_scale_typical (tt only) | 0.95 to 1.05 V | 0.987 V | | extracted core, frame | met |
+| full_scale | 0.80 to 1.20 V | 0.987 V | 0.849 V ss_cold, 1.151 V ff_hot | extracted core, frame | met |
 | supply_current (tt only) | at most 120 uA | 101.1 uA | | extracted core and the sequencer's cells, frame | met |
 | injection_efficiency | at least 0.99 | 1.0000 | 1.0000 ss_cold | extracted core, injection | met |
-| offset_sigma_active (tt, 30 samples) | at most 3 mV | 1.40 mV | | extracted core, offset | met |
-| offset_sigma_blind (tt, 30 samples) | at most 3 mV | 0.94 mV | | extracted core, offset | met |
+| offset_sigma_active (tt, 30 samples) | at most 3 mV | 1.57 mV | | extracted core, offset | met |
+| offset_sigma_blind (tt, 30 samples) | at most 3 mV | 0.99 mV | | extracted core, offset | met |
 | noise | at most 0.5 pA/rtHz | 0.376 | 0.386 ff_hot | extracted core, noise (.noise estimate) | met |
-| inl_fast | at most 0.5 % FS | 0.033 % | 0.074 % ff_hot | extracted core, linearity | met |
-| inl_slow | at most 0.5 % FS | 0.050 % | 0.070 % ff_hot | extracted core, linearity | met |
-| full_scale_mismatch | at most 2 % | 0.14 % | 0.69 % ss_cold | extracted core, linearity | met |
-| phase_margin_active | at least 60 deg | 72.3 deg | 65.4 deg ff_hot | extracted core, stability | met |
+| inl_fast | at most 0.5 % FS | 0.050 % | 0.091 % ff_hot | extracted core, linearity | met |
+| inl_slow | at most 0.5 % FS | 0.054 % | 0.077 % ff_hot | extracted core, linearity | met |
+| full_scale_mismatch | at most 2 % | 0.03 % | 0.67 % ff_hot | extracted core, linearity | met |
+| phase_margin_active | at least 60 deg | 74.7 deg | 68.6 deg ff_hot | extracted core, stability | met |
 | phase_margin_blind | at least 60 deg | 69.7 deg | 62.8 deg ff_hot | extracted core, stability | met |
-| startup (1 us and 1 ms ramps) | at most 50 us | 7.5 us | 11.4 us ss_cold | extracted core, startup | met |
-| model_agreement | at most 2 % | 0.30 % | 0.73 % ff_hot | model against extracted core, model | met |
+| startup (1 us and 1 ms ramps) | at most 50 us | 7.6 us | 11.5 us ss_cold | extracted core, startup | met |
+| model_agreement | at most 2 % | 0.30 % | 0.72 % ff_hot | model against extracted core, model | met |
 | logic_bench (tt only) | 0 failures | 0 | | RTL and model in Icarus, logic | met |
 | logic_reset (tt only) | 0 unknown outputs | 0 | | RTL and model in Icarus, logic | met |
 | setup_slack_slow, setup_slack_fast (tt only) | at least 0 ns | 77.7 ns, 79.2 ns | | OpenROAD flow, flow | met |
 | hold_slack_slow, hold_slack_fast (tt only) | at least 0 ns | 0.61 ns, 0.28 ns | | OpenROAD flow, flow | met |
 | route_violations (tt only) | 0 | 0 | | OpenROAD flow, flow | met |
-| offset_sigma_active_stretch (stretch) | at most 1.5 mV | 1.40 mV | | extracted core, offset | met |
-| offset_sigma_blind_stretch (stretch) | at most 1.5 mV | 0.94 mV | | extracted core, offset | met |
+| offset_sigma_active_stretch (stretch) | at most 1.5 mV | 1.57 mV | | extracted core, offset | missed |
+| offset_sigma_blind_stretch (stretch) | at most 1.5 mV | 0.99 mV | | extracted core, offset | met |
 | noise_stretch (stretch) | at most 0.3 pA/rtHz | 0.376 | 0.386 ff_hot | extracted core, noise | missed |
-| overrange_hot_recovery (project) | at most 0.1 % FS | 0.244 % | 0.458 % ss_cold | extracted core, overrange | missed |
-| overrange_cold_recovery (project) | at most 0.1 % FS | 0.139 % | 0.169 % ss_cold | extracted core, overrange | missed |
+| overrange_hot_recovery (project) | at most 0.1 % FS | 0.305 % | 0.437 % ss_cold | extracted core, overrange | missed |
+| overrange_cold_recovery (project) | at most 0.1 % FS | 0.144 % | 0.147 % ss_cold | extracted core, overrange | missed |
 | clamp_leakage (project) | at most 10 pA | 0.044 pA | 0.159 pA ss_cold | extracted core, clamp | met |
-| vint_capacitance_span (project) | at most 4 fF | 1.76 fF | 2.39 fF ss_cold | extracted core, model | met |
+| vint_capacitance_span (project) | at most 4 fF | 2.20 fF | 2.88 fF ss_cold | extracted core, model | met |
 | hold_capacitance (project) | at most 3 fF | 0.98 fF | 1.17 fF ss_cold | schematic cells, hold_cap | met |
 
 The model bench sets the real-number model's parameters from block simulations at each
 corner and runs model and transistors on the same lines; its full-scale error is 0.30 %
-at tt, 0.25 % at ss_cold and 0.73 % at ff_hot (the worse window each time). The flow
+at tt, 0.26 % at ss_cold and 0.72 % at ff_hot (the worse window each time). The flow
 times the sequencer at the kit's ss, -40 C, 1.60 V and ff, 100 C, 1.95 V views with a 5 %
 derate. The kit has no fast view at 1.98 V, the channel's fast logic supply.
 
 The drawn cells carry one locked row each in their own configuration, which also runs
-Magic's and KLayout's DRC and an LVS match (``signoff run signoff/CELL.toml`` on de39797,
+Magic's and KLayout's DRC and an LVS match (``signoff run signoff/CELL.toml`` on 59bc8b1,
 every one SIGNOFF PASS with zero DRC errors and an LVS match):
 
 | Configuration | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|---|
-| ota_n | dc_gain at 3.15 and 3.45 V | at least 60 dB | 84.5 dB | 79.3 dB ff_hot, 3.45 V | met |
+| ota_n | dc_gain at 3.15 and 3.45 V | at least 60 dB | 83.2 dB | 79.1 dB ff_hot, 3.45 V | met |
 | ota_p | dc_gain at 3.15 and 3.45 V | at least 60 dB | 82.7 dB | 80.2 dB ss_cold, 3.15 V | met |
 | inj | vint_capacitance | at most 8 fF | 7.50 fF | 7.97 fF ff_hot | met |
 | cint | ratio_error | at most 1.5 % | 0.71 % | 0.87 % ff_hot | met |
@@ -122,7 +121,7 @@ runs the frame testbench with the sequencer in Icarus through d_cosim for the fu
 and the plot, and at tt, the supply row's only corner, the same channel on the cells
 from two cycles before the release to the end of the first line
 (benches/frame_supply.sp); it fails if the two sequencers switch that line more than 20
-ns apart. In the signoff run on de39797 (extracted core) that line drew 101.10 uA at tt,
+ns apart. In the signoff run on 59bc8b1 (extracted core) that line drew 101.10 uA at tt,
 of which 6.53 uA on vddd, against 94.57 uA for the same line with d_cosim (94.58 uA for
 the second line), and the two sequencers switched it 5.5 ns apart at the most. `make
 frame-gates` runs the whole frame on the cells, outside CI. The noise testbench also
@@ -176,13 +175,13 @@ past 30 minutes:
 ## Configuration times
 
 Each configuration's `signoff run` on 8 cores on this machine, one ngspice thread for
-each run. The haibdi figures come from `signoff run signoff/haibdi.toml` on de39797, a
+each run. The haibdi figures come from `signoff run signoff/haibdi.toml` on 59bc8b1, a
 run outside CI; the cells' from their own runs on fb59d7b.
 
 | Configuration | Time |
 |---|---|
 | haibdi, rows (every row at three corners, the extracted core, model, logic and flow) | 13.0 min |
-| haibdi, its three faults in CI (mode_park_crossed runs at a release only) | 72 s |
+| haibdi, its three faults in CI (mode_park_crossed runs at a release only) | 69 s |
 | ota_n | 19 s |
 | ota_p | 21 s |
 | inj | 10 s |
