@@ -37,14 +37,7 @@ vint vint 0 dc {vint_level} ac 1 pwl(0 0.7 1 2.85)
 * The stacks' limits are read on bench copies of one cascode finger, driven from the cell's
 * own nodes, with the clamps held off: the floor is where MNC's drain margin closes, the
 * ceiling where MPC's does.
-epn_d pn_d 0 vint 0 1
-epn_g pn_g 0 vcn 0 1
-epn_s pn_s 0 xn 0 1
-xprobe_n pn_d pn_g pn_s 0 sky130_fd_pr__nfet_g5v0d10v5 W=1.25 L=0.6 nf=1 ad=0.181 as=0.363 pd=1.54 ps=3.08
-epp_d pp_d 0 vint 0 1
-epp_g pp_g 0 vcp 0 1
-epp_s pp_s 0 xp 0 1
-xprobe_p pp_d pp_g pp_s pp_s sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.6 nf=1 ad=0.58 as=1.16 pd=4.29 ps=8.58
+.include "$ROOT/benches/cascode_probes.spice"
 
 .control
 set num_threads=1

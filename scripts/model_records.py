@@ -91,8 +91,9 @@ def inl_difference_pct(model_currents, model_outputs, currents, outputs):
     """Largest difference of the INL curves at the transistors' levels, each against its own end points.
 
     The model's curve is read at each level by linear interpolation between its own levels."""
-    # The testbench prints its steps to six digits, which puts its top level a few fA
-    # past 20 nA, so a level may stand off the curve's ends by a part in 10^4 of its span.
+    # The linearity testbench gives its steps to six digits, which puts its top level
+    # a few fA past 20 nA, so a level may stand off the curve's ends by a part in 10^4
+    # of its span.
     margin = 1e-4 * (model_currents[-1] - model_currents[0])
     if min(currents) < model_currents[0] - margin or max(currents) > model_currents[-1] + margin:
         raise RecordError("the transistors' levels lie outside the model's curve")
