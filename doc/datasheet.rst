@@ -168,22 +168,24 @@ channel integrating, because ngspice has no periodic noise analysis.
 The rows are held at the three corners unless the table names one. The supply row is
 held at tt only, where the specification states it. Over the first line of the frame
 testbench, with the sequencer in Icarus, the channel draws 94.6 uA at tt, 62.1 uA at
-ss_cold and 154.7 uA at ff_hot (signoff run on 59bc8b1), so a chip that places many
-columns must budget for the fast, hot case. The bias cell's current follows its
-resistor, so the channel's current rises with low resistors.
+ss_cold and 154.7 uA at ff_hot (signoff run on 59bc8b1, extracted core), so a chip that
+places many columns must budget for the fast, hot case. The bias cell's current follows
+its resistor, so the channel's current rises with low resistors.
 
-The kit's MIM unit moves by +18.7 % at cap high and -16.5 % at cap low (a one-off deck on
-the kit's MIM model), so the full scale moves from 0.849 V at ss_cold to 1.151 V at
-ff_hot. The two windows share CF and CH, so their mismatch stays within 0.67 %.
+The kit's MIM unit moves by +18.7 % at cap high and -16.5 % at cap low (a one-off deck
+on the kit's MIM model), so the full scale moves from 0.849 V at ss_cold to 1.151 V at
+ff_hot. The two windows share CF and CH, so their mismatch stays within 0.67 % (signoff
+run on 59bc8b1, extracted core).
 
 Both overrange rows, the project's own, are not met. A dark line that follows a line at
 twice full scale reads up to 0.44 % (hot) and 0.15 % (cold) of full scale away from one
-that follows a dark line, at ss_cold. The active loop has only the 300 ns reset to
-settle the detector's step from the previous line and the move of MNI's drain as
-``vint`` comes back from the clamp, and it settles with a time constant of about 130 ns
-at ss_cold. A dark line after an in-range full-scale line is 0.18 % (tt) and 0.22 %
-(ss_cold) off for the same reason. The attempts are listed in ``doc/failures.rst``, and
-the rows stay in ``signoff/pending``.
+that follows a dark line, at ss_cold (signoff run on 59bc8b1, extracted core). The
+active loop has only the 300 ns reset to settle the detector's step from the previous
+line and the move of MNI's drain as ``vint`` comes back from the clamp, and it settles
+with a time constant of about 130 ns at ss_cold (a one-off copy of the overrange
+testbench on 1649a95, extracted core). A dark line after an in-range full-scale line is
+0.18 % (tt) and 0.22 % (ss_cold) off for the same reason (the same signoff run). The
+attempts are listed in ``doc/failures.rst``, and the rows stay in ``signoff/pending``.
 
 Curves
 ------
@@ -233,7 +235,7 @@ full scales. The records too long for CI, the 101-level transfer curve and the f
 ``doc/model_transfer.txt`` and ``doc/model_frame.txt``.
 
 With the parameters of the model bench at tt (signoff run on 59bc8b1), the model's
-10 us window has an INL of 0.048 % of full scale against 0.050 % on the transistors, and
+10 us window has an INL of 0.048 % of full scale against 0.050 % on the extracted core, and
 the two INL curves differ by at most 0.024 % of full scale at the linearity bench's six
 levels (0.040 %, 0.054 % and 0.036 % in the 64 us window, ``make records``).
 

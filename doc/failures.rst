@@ -57,8 +57,16 @@ overrange_hot_recovery and overrange_cold_recovery (limit 0.1 % FS)
    de39797). Reaching 0.1 % after twice full scale needs about 1.4 times the loop's
    bandwidth at ss_cold, and the loop's second pole (MNI's transconductance over the
    column's 2 pF, near 6.4 MHz) leaves no room for it inside the 60 deg margin, which
-   already needed a seventh compensation unit at ss, -20 C with low passives. Both rows
-   stay open.
+   already needed a seventh compensation unit at ss, -20 C with low passives.
+   Every front-end device's VDS less VDSAT was printed with vint at 0.85 V (the hot
+   clamp's floor) and at 2.25 V, at tt, ss_cold and ff, 85 C, 3.45 V with high passives
+   (an operating point on the schematic cells, one-off deck, 59bc8b1). Of the devices
+   meant to be saturated, the injection transistors sit nearest the edge: MNI keeps
+   0.031 V (VDS 0.093 V against 0.063 V) at ss_cold with vint at 0.85 V, and MPI 0.040 V
+   at 2.25 V. MNI at L = 0.5 um so near its knee is why its drain moves its gate (attempt
+   6). The devices under zero are the bias cell's start-up stack and pull-down, ota_p's
+   triode top and the clamp comparators' loads and replicas, which sit at a rail while
+   the clamps are off. Both rows stay open.
 
 Non-MIM capacitance on vint and the hold (the plan's budget, 17 fF)
    Attempt 1, the first range with the drawn cells' wiring: about 33 fF at tt (cell by
@@ -136,6 +144,19 @@ Active loop's margin with low passives
    MIM units now instead of six, 12.7 pF on gn: 64.5 deg there on the schematic cells
    against 60.9 deg with six (one-off configuration, not kept), and the figures of the
    crossings run on 59bc8b1 in doc/crossings.rst.
+
+Model records on a rounded top level
+   ``make records`` stopped with "the transistors' levels lie outside the model's
+   curve": the linearity testbench gives its steps to six digits, so its top level came
+   to 20.000005 nA against the model's 20 nA (make records on de39797). The comparison
+   now lets a level stand a part in 10^4 of the span past either end, and a test covers
+   it.
+
+Clamp testbench's cascode copy
+   The clamp testbench read the ceiling on a copy of MPC 4 um wide after MPC went to
+   3.5 um; the cap testbench's copy had been updated, the clamp testbench's had not, and
+   the ceiling read 4 mV high at ss_cold (signoff sim of the clamp testbench, 2bead54).
+   Both testbenches now include one copy, benches/cascode_probes.spice.
 
 ota_p's fold nodes on the shared cascode bias
    With the blind node at 2.90 V, ota_p drives MPI's gate near 2.1 V, and its PMOS output
