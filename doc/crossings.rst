@@ -182,7 +182,8 @@ built. The active loop's phase margin is narrowest at that crossing too (63.6 de
 ota_n's seventh compensation unit (59.9 deg with six, crossings run on de39797).
 
 Two figures miss at crossings. inj's capacitance on vint reads 8.23 fF at ff, 85 C,
-3.45 V with high passives, 0.23 fF over its block row, which holds at the three corners. The overrange rows miss wherever the passives are high, as at
+3.45 V with high passives, 0.23 fF over its block row, which holds at the three corners.
+It is the 0.8 V point, where MNC keeps only 0.037 V over its saturation voltage. The overrange rows miss wherever the passives are high, as at
 ss_cold, because the bias current and so the active loop are slowest there. Both stand
 in signoff/pending. The output current source keeps only 6 mV of VDS over VDSAT at a
 hold of 2.25 V at ff, 85 C, 3.15 V (follower bench); the follower's line is still

@@ -68,6 +68,12 @@ overrange_hot_recovery and overrange_cold_recovery (limit 0.1 % FS)
    triode top and the clamp comparators' loads and replicas, which sit at a rail while
    the clamps are off. Both rows stay open.
 
+inj vint_capacitance at a crossing (block row, limit 8 fF)
+   The row is met at its three corners (7.97 fF at ff_hot), but at ff, 85 C, 3.45 V with
+   high resistors and MIM it reads 8.23 fF at its 0.8 V point (crossings run, 59bc8b1).
+   MNC keeps only 0.037 V over its saturation voltage there (0.145 V), so part of xn's
+   node reaches vint. Found in that run; no attempt at it is recorded yet.
+
 Non-MIM capacitance on vint and the hold (the plan's budget, 17 fF)
    Attempt 1, the first range with the drawn cells' wiring: about 33 fF at tt (cell by
    cell, 870e803). Attempt 2, the raised range with cint redrawn and the level shifter:
