@@ -55,11 +55,11 @@ Ports
    * - det_a
      - analog
      - held at vref_a
-     - active detector, returned to vss
+     - active detector, returned to vss; at most 2 pF
    * - det_b
      - analog
      - held at vref_b
-     - blind detector, fed from vblind (from 3.4 V, set by the column trim)
+     - blind detector, fed from vblind (from 3.4 V, set by the column trim); at most 2 pF
    * - vref_a, vref_b
      - reference
      - 0.50 V, 2.90 V
@@ -105,6 +105,10 @@ Operating conditions
      - -20 to 85 C
    * - Detectors
      - 100 kOhm with a TCR of -3.16 %/K, biased at 5 uA, held at 25 C
+   * - Capacitance on det_a and det_b
+     - at most 2 pF each (the column line). Every testbench behind this datasheet's
+       figures that leaves det_a and det_b free loads each with 2 pF; the others hold
+       them with sources or leave them out.
    * - Full scale
      - 20 nA of difference current after the column trim
    * - Load on out
@@ -174,8 +178,10 @@ its resistor, so the channel's current rises with low resistors.
 
 The kit's MIM unit moves by +18.7 % at cap high and -16.5 % at cap low (a one-off deck
 on the kit's MIM model), so the full scale moves from 0.849 V at ss_cold to 1.151 V at
-ff_hot. The two windows share CF and CH, so their mismatch stays within 0.67 % (signoff
-run on 59bc8b1, extracted core).
+ff_hot. The two windows share CF and CH, so their mismatch stays well inside the 2 %
+row. It too grows as det_a's capacitance falls: the active loop's settling after the
+reset, described below, leaves a gain error in the 10 us window that is 6.4 times
+smaller in the 64 us window.
 
 Both overrange rows, the project's own, are not met. A dark line that follows a line at
 twice full scale reads up to 0.44 % (hot) and 0.15 % (cold) of full scale away from one
@@ -184,8 +190,11 @@ active loop has only the 300 ns reset to settle the detector's step from the pre
 line and the move of MNI's drain as ``vint`` comes back from the clamp, and it settles
 with a time constant of about 130 ns at ss_cold (a one-off copy of the overrange
 testbench on 1649a95, extracted core). A dark line after an in-range full-scale line is
-0.18 % (tt) and 0.22 % (ss_cold) off for the same reason (the same signoff run). The
-attempts are listed in ``doc/failures.rst``, and the rows stay in ``signoff/pending``.
+0.18 % (tt) and 0.22 % (ss_cold) off for the same reason (the same signoff run). These
+figures hold with 2 pF on each detector node. They grow as det_a's capacitance falls,
+because the same kick from ``vint``'s return through the injection stack then moves
+det_a further. The attempts are listed in ``doc/failures.rst``, and the rows stay in
+``signoff/pending``.
 
 Curves
 ------

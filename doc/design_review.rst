@@ -7,7 +7,7 @@ second reading added three cases on injection efficiency, overrange and line tim
 17), the changed headroom plan once more (rows 18 to 21), and the cascoded front end that
 answers them by a reviewer who had only the specification and the change (rows 22 to 26).
 The raised range was read the same way (rows 28 to 33), and so was the three-cycle
-pre-charge that came out of the overrange work (rows from 34).
+pre-charge that came out of the overrange work (rows 34 to 38).
 Each finding gives the case that fails, how serious it is, what was done, and the run that
 covers it. "Signoff run" means ``signoff run signoff/haibdi.toml`` and "crossings run"
 means ``make crossings``; rows 1 to 12 cite the design of commit d9a1885, rows 13 to 26
@@ -406,4 +406,12 @@ names that run.
      - No change needed. The frame bench prints vint's lowest point before and after the join
        (row 1).
      - frame testbench at the three corners (signoff run).
+     - covered
+   * - 39
+     - No document named det_a's and det_b's capacitance; the loops and channel figures
+       assume 2 pF: more lowers the phase margins, less raises the recovery and mismatch
+       figures.
+     - minor
+     - Datasheet and README state at most 2 pF each.
+     - documents only
      - covered

@@ -38,7 +38,7 @@ hold, and a PMOS follower drives it out. A warmer active detector pulls vint dow
 |---|---|
 | vdd, vss | 3.3 V analog supply (3.15 to 3.45 V) |
 | vddd | 1.8 V logic supply for the sequencer and level-shifter inputs |
-| det_a, det_b | active and blind detector nodes |
+| det_a, det_b | active and blind detector nodes, at most 2 pF each (the column line) |
 | vref_a, vref_b | detector references, 0.50 V and 2.90 V |
 | vrst | integrator reset and hold pre-charge level, 2.25 V |
 | clk, rst_n, speed | 10 MHz line clock, active-low reset, window select (0: 10 us, 1: 64 us) |
@@ -59,12 +59,12 @@ into the held sample.
 ## Results
 
 These are the rows of the specification and the project's own rows, from `signoff run
-signoff/haibdi.toml` on the design of commit 59bc8b1 (21 December 2026), with the drawn
-core (ota_n, ota_p, inj, cint) simulated from its extraction (capacitance only) and the
-other cells from their schematics. A row is held at tt, ss_cold and ff_hot unless the
-table says tt only. The verdict of that run is SIGNOFF OPEN: every failing item stands
-in signoff/pending. doc/datasheet.rst carries the same rows, generated from the run's
-values.
+signoff/haibdi.toml` on the design of commit 59bc8b1 (21 December 2026), with 2 pF on
+each detector node, the drawn core (ota_n, ota_p, inj, cint) simulated from its
+extraction (capacitance only) and the other cells from their schematics. A row is held
+at tt, ss_cold and ff_hot unless the table says tt only. The verdict of that run is
+SIGNOFF OPEN: every failing item stands in signoff/pending. doc/datasheet.rst carries the
+same rows, generated from the run's values.
 
 | Row | Limit | tt | Worst corner | Source | Status |
 |---|---|---|---|---|---|
