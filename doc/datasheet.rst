@@ -180,7 +180,7 @@ The kit's MIM unit moves by +18.7 % at cap high and -16.5 % at cap low (a one-of
 on the kit's MIM model), so the full scale moves from 0.849 V at ss_cold to 1.151 V at
 ff_hot. The two windows share CF and CH, so their mismatch stays well inside the 2 %
 row. It too grows as det_a's capacitance falls: the active loop's settling after the
-reset, described below, leaves a gain error in the 10 us window that is 6.4 times
+reset, described below, leaves a gain error in the 10 us window and one 6.4 times
 smaller in the 64 us window.
 
 Both overrange rows, the project's own, are not met. A dark line that follows a line at
